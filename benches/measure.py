@@ -1,0 +1,340 @@
+# ============================================================================
+# measure.py : converter figures from ngspice waveforms
+# ============================================================================
+"""Figures of the converter benches, computed from an ngspice binary rawfile.
+
+Run as a bench's post step:  python3 benches/measure.py KIND [options]
+It reads $SIGNOFF_DIR/converter.raw and prints `name = number` lines.
+"""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+PERIOD = 500e-9          # one switching cycle, 32 clocks of 64 MHz
+CLOCK = PERIOD / 32
+PHASE_CODES = {"idle": 0, "1": 1, "2-1": 2, "2-2": 3, "3": 4, "4": 5}
+
+
+class MeasureError(Exception):
+    """A waveform that is missing, garbled or too short for the figure asked."""
+
+
+# ----------------------------------------------------------------------------
+# Rawfile
+# ----------------------------------------------------------------------------
+def read_raw(path):
+    """Vectors of an ngspice binary rawfile (real, one plot) by lower-case name."""
+    try:
+        with open(path, "rb") as handle:
+            data = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path} is not a binary rawfile")
+    header = data[:marker].decode("ascii", "replace").split("\n")
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        in_variables = key.strip().lower() == "variables"
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} has no variable or point count") from None
+    if "complex" in fields.get("flags", "").lower():
+        raise MeasureError(f"{path} holds complex data")
+    if len(names) != count:
+        raise MeasureError(f"{path} names {len(names)} of {count} variables")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < 8 * count * points:
+        raise MeasureError(f"{path} is cut short: {len(body)} bytes for {points} points")
+    values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
+
+
+def need(vectors, name):
+    if name not in vectors:
+        raise MeasureError(f"the waveform has no vector {name}")
+    return vectors[name]
+
+
+# ----------------------------------------------------------------------------
+# Cycles and windows
+# ----------------------------------------------------------------------------
+def cycle_edges(start, first, last):
+    """Start times of cycles first..last (last is the end of the window)."""
+    if last <= first:
+        raise MeasureError(f"an empty window of cycles {first} to {last}")
+    return start + PERIOD * np.arange(first, last + 1)
+
+
+def _check_span(time, begin, end):
+    if len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    if begin < time[0] - 1e-12 or end > time[-1] + 1e-12:
+        raise MeasureError(f"the window {begin:.4g} to {end:.4g} s lies outside the run "
+                           f"({time[0]:.4g} to {time[-1]:.4g} s)")
+
+
+def integral(time, values, begin, end):
+    """Trapezoidal integral of a piecewise-linear waveform from begin to end."""
+    _check_span(time, begin, end)
+    inside = (time > begin) & (time < end)
+    t = np.concatenate(([begin], time[inside], [end]))
+    v = np.interp(t, time, values)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def at(time, values, instant):
+    _check_span(time, instant, instant)
+    return float(np.interp(instant, time, values))
+
+
+def window_values(time, values, begin, end):
+    """Samples inside the window, with the interpolated values at its ends."""
+    _check_span(time, begin, end)
+    inside = (time > begin) & (time < end)
+    return np.concatenate(([at(time, values, begin)], values[inside], [at(time, values, end)]))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+def output_error_pct(time, volts, target, begin, end):
+    """Largest deviation from target over the window, ripple included, in %."""
+    if target <= 0:
+        raise MeasureError("the target must be positive")
+    samples = window_values(time, volts, begin, end)
+    return float(100.0 * np.max(np.abs(samples - target)) / target)
+
+
+def efficiency_pct(time, power_in, power_out, stored, begin, end):
+    """Output energy over input energy, less the rise in stored energy, in %."""
+    energy_in = integral(time, power_in, begin, end)
+    energy_out = integral(time, power_out, begin, end)
+    rise = at(time, stored, end) - at(time, stored, begin)
+    spent = energy_in - rise
+    if energy_in <= 0 or spent <= 0:
+        raise MeasureError("no input energy in the window")
+    return float(100.0 * energy_out / spent)
+
+
+def cycle_peaks(time, current, edges):
+    """Largest inductor current in each cycle between consecutive edges."""
+    return np.array([np.max(window_values(time, current, begin, end))
+                     for begin, end in zip(edges[:-1], edges[1:])])
+
+
+def peak_step_pct(peaks):
+    """Largest change of the peak between consecutive cycles, in % of their mean."""
+    peaks = np.asarray(peaks, dtype=float)
+    if len(peaks) < 2:
+        raise MeasureError("peak step needs two cycles or more")
+    mean = float(np.mean(peaks))
+    if mean <= 0:
+        raise MeasureError("the mean peak is not positive")
+    return float(100.0 * np.max(np.abs(np.diff(peaks))) / mean)
+
+
+def phase_code(bits):
+    """The 3-bit phase code from the three bridged phase lines (0 or VOA)."""
+    high, middle, low = (np.asarray(bit) > 0.5 * np.max([np.max(bit) for bit in bits] + [1e-9])
+                         for bit in bits)
+    return 4 * high.astype(int) + 2 * middle.astype(int) + low.astype(int)
+
+
+def cycles_with_phase(time, code, edges, name):
+    """How many cycles between the edges hold the named phase for any time."""
+    wanted = PHASE_CODES[name]
+    count = 0
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (time >= begin) & (time < end)
+        count += bool(np.any(code[inside] == wanted))
+    return count
+
+
+def gated_average(time, current, code, edges, name="4"):
+    """Each cycle's average of the current while the named phase holds."""
+    gated = np.where(code == PHASE_CODES[name], current, 0.0)
+    return np.array([integral(time, gated, begin, end) / (end - begin)
+                     for begin, end in zip(edges[:-1], edges[1:])])
+
+
+def cycle_means(time, values, edges):
+    return np.array([integral(time, values, begin, end) / (end - begin)
+                     for begin, end in zip(edges[:-1], edges[1:])])
+
+
+def drift_mv(time, volts, edges, pattern=2):
+    """Change of the output, averaged over whole patterns, across the window, in mV.
+
+    The mean over the first `pattern` cycles is compared with the mean over
+    the last `pattern` cycles, so a 2-1/2-2 alternation does not count.
+    """
+    if len(edges) < 2 * pattern + 1:
+        raise MeasureError("the window is shorter than two patterns")
+    means = cycle_means(time, volts, edges)
+    return float(1e3 * (np.mean(means[-pattern:]) - np.mean(means[:pattern])))
+
+
+def overshoot_pct(averages, step_index, settle=10):
+    """Largest excursion beyond the new final value after a step, in % of the step.
+
+    averages are cycle averages; the step acts from step_index on. The old
+    value is the mean of the `settle` cycles before the step and the final
+    value the mean of the last `settle` cycles.
+    """
+    averages = np.asarray(averages, dtype=float)
+    if step_index < settle or len(averages) - step_index < 2 * settle:
+        raise MeasureError("too few cycles around the step")
+    old = float(np.mean(averages[step_index - settle:step_index]))
+    final = float(np.mean(averages[-settle:]))
+    step = final - old
+    if abs(step) < 1e-12:
+        raise MeasureError("the step moved nothing")
+    beyond = (averages[step_index:] - final) * np.sign(step)
+    return float(100.0 * max(0.0, np.max(beyond)) / abs(step))
+
+
+def boundary_load(loads, shares, level=0.25):
+    """Buck load where the share of 2-2 cycles first rises through level.
+
+    loads must increase; shares are the fractions of cycles that hold 2-2.
+    """
+    loads = np.asarray(loads, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if len(loads) != len(shares) or len(loads) < 2:
+        raise MeasureError("the boundary search needs two loads or more, each with a share")
+    if np.any(np.diff(loads) <= 0):
+        raise MeasureError("the loads must increase")
+    for index in range(1, len(loads)):
+        low, high = shares[index - 1], shares[index]
+        if low < level <= high:
+            fraction = (level - low) / (high - low)
+            return float(loads[index - 1] + fraction * (loads[index] - loads[index - 1]))
+    raise MeasureError(f"the share of 2-2 cycles never rises through {level} between "
+                       f"{loads[0]:g} and {loads[-1]:g} mA")
+
+
+def efficiency_dip_pts(below, at_boundary, above):
+    """Mean efficiency of the loads either side less the efficiency at the boundary."""
+    return float(0.5 * (below + above) - at_boundary)
+
+
+# ----------------------------------------------------------------------------
+# Bench reports
+# ----------------------------------------------------------------------------
+TARGET_A = 1.20
+TARGET_B = 3.00
+
+
+def first_cycle(time, code):
+    """Start of cycle 0: the first moment that the sequencer leaves idle."""
+    active = np.nonzero(code != PHASE_CODES["idle"])[0]
+    if len(active) == 0:
+        raise MeasureError("the sequencer never left idle")
+    return float(time[active[0]])
+
+
+def load_run(path):
+    vectors = read_raw(path)
+    time = need(vectors, "time")
+    code = phase_code([need(vectors, name) for name in ("ph2", "ph1", "ph0")])
+    return vectors, time, code, first_cycle(time, code)
+
+
+def steady_figures(vectors, time, code, start, first, last):
+    """Regulation, efficiency, peak and phase figures over cycles first..last."""
+    edges = cycle_edges(start, first, last)
+    begin, end = edges[0], edges[-1]
+    il = need(vectors, "il")
+    vouta = need(vectors, "vouta")
+    voutb = need(vectors, "voutb")
+    power_out = need(vectors, "pouta") + need(vectors, "poutb")
+    figures = {
+        "buck_error_pct": output_error_pct(time, vouta, TARGET_A, begin, end),
+        "boost_error_pct": output_error_pct(time, voutb, TARGET_B, begin, end),
+        "efficiency_pct": efficiency_pct(time, need(vectors, "pin"), power_out, need(vectors, "stored"), begin, end),
+        "peak_step_pct": peak_step_pct(cycle_peaks(time, il, edges)),
+        "il_least_ma": 1e3 * float(np.min(window_values(time, il, begin, end))),
+        "cycles_p21": cycles_with_phase(time, code, edges, "2-1"),
+        "cycles_p22": cycles_with_phase(time, code, edges, "2-2"),
+        "buck_drift_mv": drift_mv(time, vouta, edges),
+        "boost_drift_mv": drift_mv(time, voutb, edges),
+    }
+    return figures, edges
+
+
+def controller_ua(vectors, time, begin, end, efficiency):
+    """Controller current referred to the cell, gate drive excluded, in uA.
+
+    The analog blocks draw from VDDA and the SW1 replica from VINS. The logic,
+    the event latches and the sequencer draw from VOA, and the dividers from
+    SENSA and SENSB; those are referred to the cell through the converter's
+    own efficiency.
+    """
+    span = end - begin
+    mean = {name: integral(time, need(vectors, name), begin, end) / span
+            for name in ("i_vdda", "i_vins", "i_voa", "i_sensa", "i_sensb", "vsup", "vouta", "voutb")}
+    from_outputs = ((mean["i_voa"] + mean["i_sensa"]) * mean["vouta"] + mean["i_sensb"] * mean["voutb"])
+    referred = from_outputs / (mean["vsup"] * efficiency / 100.0)
+    return 1e6 * (mean["i_vdda"] + mean["i_vins"] + referred)
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("kind", choices=["case", "balanced", "load_step"])
+    parser.add_argument("--raw", default=None, help="rawfile (default $SIGNOFF_DIR/converter.raw)")
+    parser.add_argument("--first", type=int, required=True, help="first cycle of the window")
+    parser.add_argument("--last", type=int, required=True, help="cycle that ends the window")
+    parser.add_argument("--step", type=int, default=None, help="cycle at which the bench steps")
+    parser.add_argument("--end", type=int, default=None, help="last cycle after the step")
+    options = parser.parse_args(argv)
+
+    raw = options.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "converter.raw")
+    vectors, time, code, start = load_run(raw)
+    figures, edges = steady_figures(vectors, time, code, start, options.first, options.last)
+
+    if options.kind == "balanced":
+        figures["worst_error_pct"] = max(figures["buck_error_pct"], figures["boost_error_pct"])
+        figures["controller_ua"] = controller_ua(vectors, time, edges[0], edges[-1], figures["efficiency_pct"])
+        if options.step is not None:
+            after = cycle_edges(start, options.step - 10, options.end)
+            averages = gated_average(time, need(vectors, "il"), code, after, "4")
+            figures["loop_overshoot_pct"] = overshoot_pct(averages, 10)
+    elif options.kind == "load_step":
+        if options.step is None or options.end is None:
+            raise MeasureError("load_step needs --step and --end")
+        around = cycle_edges(start, options.step - 10, options.end)
+        means = cycle_means(time, need(vectors, "voutb"), around)
+        figures["boost_shift_mv"] = 1e3 * float(np.max(np.abs(means[10:] - np.mean(means[:10]))))
+    report(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"Error: measure.py: {error}", file=sys.stderr)
+        print(f"Error: measure.py: {error}")
+        sys.exit(1)

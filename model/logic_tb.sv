@@ -1,0 +1,326 @@
+// ============================================================================
+// logic_tb.sv : self-checking sequencer bench around the model
+// ============================================================================
+`timescale 1ns/1fs
+
+module logic_tb;
+
+  // --------------------------------------------------------------------------
+  // Scenario
+  // --------------------------------------------------------------------------
+  // directed: events driven by the bench at chosen clocks
+  // converter: events from the converter model at one load point
+  string  scenario;
+  real    vin, load_a, load_b, step_load_a, va_start, vb_start;
+  integer cycles, step_cycle, failures = 0, unknowns = 0;
+  integer cycle = -1;
+
+  initial begin
+    if (!$value$plusargs("scenario=%s", scenario))   scenario = "converter";
+    if (!$value$plusargs("vin=%f", vin))             vin = 1.8;
+    if (!$value$plusargs("load_a=%f", load_a))       load_a = 10.0e-3;
+    if (!$value$plusargs("load_b=%f", load_b))       load_b = 10.0e-3;
+    if (!$value$plusargs("cycles=%d", cycles))       cycles = 200;
+    if (!$value$plusargs("step_cycle=%d", step_cycle)) step_cycle = 0;
+    if (!$value$plusargs("step_load_a=%f", step_load_a)) step_load_a = load_a;
+    if (!$value$plusargs("va_start=%f", va_start))   va_start = 1.2;
+    if (!$value$plusargs("vb_start=%f", vb_start))   vb_start = 3.0;
+  end
+
+  // --------------------------------------------------------------------------
+  // Sequencer, model and event sources
+  // --------------------------------------------------------------------------
+  // Reset is applied at 1 ns, so that the bench sees the edge, and every
+  // output must be known from then on.
+  logic clk = 1'b0, rst_n, reset_applied = 1'b0;
+  always #7.8125 clk = ~clk;
+  logic reset_quiet = 1'b1;
+  initial begin
+    #1 rst_n = 1'b0;
+    reset_applied = 1'b1;
+    #99 rst_n = 1'b1;
+  end
+
+  logic en1, en2, en3, en4, en5, p4, arm_pk, arm_a, arm_b, arm_zh, arm_zl, ramp_a, ramp_b;
+  logic [2:0] phase;
+  logic pk, a_ok, b_ok, zh, zl;
+  logic m_pk, m_a, m_b, m_zh, m_zl, shoot_through;
+  logic d_pk = 0, d_a = 0, d_b = 0, d_zh = 0, d_zl = 0;
+  real  il, vouta, voutb, vc, energy_in, energy_a, energy_b, stored, load_now;
+  logic directed = 1'b0;
+
+  initial begin
+    #0.1;
+    directed = (scenario == "directed");
+  end
+  // directed events set latches that hold until their arm falls, as the
+  // comparators' own latches do
+  logic l_pk = 0, l_a = 0, l_b = 0, l_zh = 0, l_zl = 0;
+  always @* begin
+    if (!arm_pk) l_pk = 1'b0; else if (d_pk) l_pk = 1'b1;
+    if (!arm_a)  l_a  = 1'b0; else if (d_a)  l_a  = 1'b1;
+    if (!arm_b)  l_b  = 1'b0; else if (d_b)  l_b  = 1'b1;
+    if (!arm_zh) l_zh = 1'b0; else if (d_zh) l_zh = 1'b1;
+    if (!arm_zl) l_zl = 1'b0; else if (d_zl) l_zl = 1'b1;
+  end
+  assign {pk, a_ok, b_ok, zh, zl} = directed ? {l_pk, l_a, l_b, l_zh, l_zl} : {m_pk, m_a, m_b, m_zh, m_zl};
+  assign load_now = (step_cycle > 0 && cycle >= step_cycle) ? step_load_a : load_a;
+
+  sequencer u_seq (
+      .clk, .rst_n, .pk, .a_ok, .b_ok, .zh, .zl,
+      .en1, .en2, .en3, .en4, .en5, .p4,
+      .arm_pk, .arm_a, .arm_b, .arm_zh, .arm_zl, .ramp_a, .ramp_b, .phase
+  );
+
+  tandem_model u_model (
+      .rst_n, .en1, .en2, .en3, .en4, .en5, .p4,
+      .arm_pk, .arm_a, .arm_b, .arm_zh, .arm_zl, .ramp_a, .ramp_b,
+      .vin, .load_a(load_now), .load_b, .iref(15.0e-3), .va_start, .vb_start,
+      .pk(m_pk), .a_ok(m_a), .b_ok(m_b), .zh(m_zh), .zl(m_zl),
+      .il, .vouta, .voutb, .vc, .energy_in, .energy_a, .energy_b, .stored, .shoot_through
+  );
+
+  always @(en1 or en2 or en3 or en4 or en5)
+    if (reset_applied && !rst_n && {en1, en2, en3, en4, en5} != 5'b0) reset_quiet = 1'b0;
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL at %0.1f ns, cycle %0d: %s", $realtime, cycle, what);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Cycle tracking
+  // --------------------------------------------------------------------------
+  logic   cycle_p22, last_cycle_p22;
+  real    cycle_peak;
+  real    peaks [0:4095];
+
+  always @(posedge clk) begin
+    #0.001;
+    if (u_seq.count == 5'd0 && u_seq.phase_q == 3'd1) begin
+      if (cycle >= 0) begin
+        if (cycle_p22 && last_cycle_p22) fail("two 2-2 cycles in a row");
+        last_cycle_p22 = cycle_p22;
+        peaks[cycle] = cycle_peak;
+      end else begin
+        last_cycle_p22 = 1'b0;
+      end
+      cycle = cycle + 1;
+      cycle_p22 = 1'b0;
+      cycle_peak = il;
+    end
+  end
+
+  always #0.25 if (il > cycle_peak) cycle_peak = il;
+
+  // --------------------------------------------------------------------------
+  // Protocol checks
+  // --------------------------------------------------------------------------
+  localparam logic [2:0] P1 = 3'd1, P21 = 3'd2, P22 = 3'd3, P3 = 3'd4, P4 = 3'd5;
+
+  function automatic integer rank(input logic [2:0] code);
+    case (code)
+      P1:       return 1;
+      P21, P22: return 2;
+      P3:       return 3;
+      P4:       return 4;
+      default:  return 0;
+    endcase
+  endfunction
+
+  // A 2-2 phase counts once it has lasted three clocks: one that the phase-1
+  // time-out cuts off within two clocks never reaches the phase register.
+  logic [2:0] previous_phase = 3'd0;
+  realtime    p22_since = 0.0;
+  always @(phase) begin
+    if (phase == P22) p22_since = $realtime;
+    if (previous_phase == P22 && $realtime - p22_since >= 3 * 15.625) cycle_p22 = 1'b1;
+    // within a cycle the phases only move forward
+    if (u_seq.count != 5'd0 && rank(phase) < rank(previous_phase))
+      fail($sformatf("phase %0d after %0d within a cycle", phase, previous_phase));
+    previous_phase = phase;
+  end
+
+  // switch overlap, settled a delta after any change
+  always @(en1 or en2 or en3 or en4 or en5) begin
+    #0.001;
+    if (en1 && en2) fail("SW1 and SW2 enabled together");
+    if (en3 + en4 + en5 > 1) fail("two of SW3, SW4 and SW5 enabled together");
+  end
+
+  // The reduction XOR is unknown if any bit is (Icarus's $isunknown misreads
+  // a concatenation).
+  function automatic logic unknown_outputs();
+    return (^{en1, en2, en3, en4, en5, p4, arm_pk, arm_a, arm_b, arm_zh, arm_zl, ramp_a, ramp_b, phase}) === 1'bx;
+  endfunction
+
+  // time-outs, blanking and unknown outputs, sampled late in each clock
+  logic [2:0] registered_before;
+  integer     since_entry = 0;
+  always @(posedge clk) begin
+    registered_before = u_seq.phase_q;
+    #7.0;
+    if (u_seq.phase_q != registered_before) since_entry = 0;
+    else if (since_entry < 10) since_entry++;
+    if (rst_n && u_seq.running) begin
+      if (u_seq.count >= 20 && phase == P1) fail("phase 1 past clock 20");
+      if (u_seq.count >= 26 && (phase == P21 || phase == P22)) fail("phase 2 past clock 26");
+      if (u_seq.count >= 30 && phase == P3) fail("phase 3 past clock 30");
+      if (u_seq.phase_q == P1 && u_seq.count < 2 && arm_pk) fail("pk armed inside its blanking");
+      if ((arm_zh || arm_zl) && since_entry < 2) fail("zero-current event armed inside its blanking");
+    end
+    if (reset_applied && unknown_outputs()) begin
+      unknowns++;
+      if (unknowns < 5) $display("UNKNOWN output at %0.1f ns: %b", $realtime,
+                                 {en1, en2, en3, en4, en5, p4, arm_pk, arm_a, arm_b, arm_zh, arm_zl, ramp_a, ramp_b, phase});
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Directed cases
+  // --------------------------------------------------------------------------
+  task automatic wait_clock(input integer count_value);
+    do begin
+      @(posedge clk);
+      #0.1;
+    end while (u_seq.count != count_value[4:0]);
+    #0.9;
+  endtask
+
+  task automatic directed_cases();
+    // reset held every switch open
+    if (!reset_quiet) fail("a switch enabled in reset");
+
+    // a_ok already high at clock 0 leaves phase 1 at once
+    wait_clock(31);
+    d_a = 1;
+    wait_clock(0);
+    #2;
+    if (phase != P21) fail("a_ok at cycle start did not give 2-1");
+    d_a = 0;
+
+    // a_ok and pk together in phase 1 give phase 3 before the register moves
+    wait_clock(31);
+    wait_clock(4);
+    d_a = 1;
+    d_pk = 1;
+    #3;
+    if (phase != P3 || !en5) fail("a_ok with pk did not give phase 3 at once");
+    // b_ok as well gives phase 4
+    d_b = 1;
+    #3;
+    if (phase != P4) fail("a_ok, pk and b_ok did not give phase 4 at once");
+    {d_a, d_pk, d_b} = 3'b000;
+
+    // b_ok is armed from phase 1 on and skips phase 3
+    wait_clock(31);
+    wait_clock(3);
+    d_b = 1;
+    wait_clock(8);
+    d_a = 1;
+    wait_clock(12);
+    d_pk = 1;
+    #3;
+    if (phase != P4) fail("b_ok latched in phase 1 did not skip phase 3");
+    {d_a, d_pk, d_b} = 3'b000;
+
+    // pk without a_ok gives 2-2, and never in two cycles running
+    wait_clock(31);
+    wait_clock(5);
+    d_pk = 1;
+    #3;
+    if (phase != P22) fail("pk without a_ok did not give 2-2");
+    d_pk = 0;
+    wait_clock(31);
+    wait_clock(5);
+    d_pk = 1;
+    #3;
+    if (phase != P3) fail("pk after a 2-2 cycle did not give phase 3");
+    d_pk = 0;
+
+    // zl in 2-2 ends it in phase 4, but only after its blanking
+    wait_clock(31);
+    wait_clock(31);
+    wait_clock(5);
+    d_pk = 1;
+    #3;
+    d_pk = 0;
+    d_zl = 1;
+    #3;
+    if (phase != P22) fail("zl acted inside its blanking");
+    wait_clock(12);
+    if (phase != P4) fail("zl in 2-2 did not give phase 4");
+    if (en2 && p4) fail("zl in phase 4 did not open SW2");
+    d_zl = 0;
+
+    // zh in phase 1 gives 2-1 once armed
+    wait_clock(31);
+    wait_clock(31);
+    wait_clock(1);
+    d_zh = 1;
+    #2;
+    if (phase != P1) fail("zh acted inside its blanking");
+    wait_clock(6);
+    if (phase != P21) fail("zh in phase 1 did not give 2-1");
+    d_zh = 0;
+
+    // with no event, the time-outs walk the whole cycle
+    wait_clock(31);
+    wait_clock(19);
+    if (phase != P1) fail("phase 1 ended early with no event");
+    wait_clock(20);
+    if (phase != P21) fail("phase 1 time-out did not give 2-1");
+    wait_clock(26);
+    if (phase != P3) fail("phase 2 time-out did not give 3");
+    wait_clock(30);
+    if (phase != P4) fail("phase 3 time-out did not give 4");
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Run and verdict
+  // --------------------------------------------------------------------------
+  real err_a, err_b, worst_step, mean_peak;
+  integer k;
+
+  initial begin
+    #1.5;
+    if (unknown_outputs()) begin
+      unknowns++;
+      $display("UNKNOWN output just after reset");
+    end
+    wait (rst_n === 1'b1);
+    if (directed) begin
+      directed_cases();
+    end else begin
+      err_a = 0.0;
+      err_b = 0.0;
+      wait (cycle == cycles - 40);
+      fork
+        begin
+          while (cycle < cycles) begin
+            #0.5;
+            if ($abs(vouta - 1.2) / 1.2 > err_a) err_a = $abs(vouta - 1.2) / 1.2;
+            if ($abs(voutb - 3.0) / 3.0 > err_b) err_b = $abs(voutb - 3.0) / 3.0;
+            if (il < -5.0e-3) begin
+              fail($sformatf("reverse inductor current %.1f mA", 1e3 * il));
+              wait (il > 0.0);
+            end
+          end
+        end
+      join
+      worst_step = 0.0;
+      mean_peak = 0.0;
+      for (k = cycles - 40; k < cycles; k++) mean_peak += peaks[k] / 40.0;
+      for (k = cycles - 39; k < cycles; k++)
+        if ($abs(peaks[k] - peaks[k-1]) > worst_step) worst_step = $abs(peaks[k] - peaks[k-1]);
+      if (err_a > 0.02) fail($sformatf("buck error %.2f %%", 100.0 * err_a));
+      if (err_b > 0.02) fail($sformatf("boost error %.2f %%", 100.0 * err_b));
+      if (worst_step / mean_peak > 0.10) fail($sformatf("peak step %.1f %%", 100.0 * worst_step / mean_peak));
+      if (shoot_through) fail("the model saw two switches on one node");
+    end
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknowns);
+    $finish;
+  end
+
+endmodule

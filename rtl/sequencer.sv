@@ -1,0 +1,242 @@
+// ============================================================================
+// sequencer.sv : phase sequencer of the SICMO-TANDEM converter
+// ============================================================================
+
+module sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pk,
+    input  logic       a_ok,
+    input  logic       b_ok,
+    input  logic       zh,
+    input  logic       zl,
+    output logic       en1,
+    output logic       en2,
+    output logic       en3,
+    output logic       en4,
+    output logic       en5,
+    output logic       p4,
+    output logic       arm_pk,
+    output logic       arm_a,
+    output logic       arm_b,
+    output logic       arm_zh,
+    output logic       arm_zl,
+    output logic       ramp_a,
+    output logic       ramp_b,
+    output logic [2:0] phase
+);
+
+  // --------------------------------------------------------------------------
+  // Phase codes and limits
+  // --------------------------------------------------------------------------
+  localparam logic [2:0] IDLE = 3'd0;
+  localparam logic [2:0] P1   = 3'd1;
+  localparam logic [2:0] P21  = 3'd2;
+  localparam logic [2:0] P22  = 3'd3;
+  localparam logic [2:0] P3   = 3'd4;
+  localparam logic [2:0] P4   = 3'd5;
+
+  localparam logic [4:0] LAST_CLOCK    = 5'd31;
+  localparam logic [4:0] P1_LIMIT      = 5'd20;
+  localparam logic [4:0] P2_LIMIT      = 5'd26;
+  localparam logic [4:0] P3_LIMIT      = 5'd30;
+  localparam logic [1:0] ZERO_BLANKING = 2'd3;
+  localparam logic [4:0] PEAK_BLANKING = 5'd2;
+
+  // --------------------------------------------------------------------------
+  // Phase walk
+  // --------------------------------------------------------------------------
+  // Several latched events can end several phases before the phase register
+  // moves, so the walk passes on from phase to phase in one evaluation.
+  // zh and zl end only the registered phase they were armed in.
+  typedef struct packed {
+    logic [2:0] phase;
+    logic       passed_p22;
+  } walk_t;
+
+  function automatic walk_t walk(input logic [2:0] start, input logic last_p22,
+                                 input logic e_pk, input logic e_a, input logic e_b,
+                                 input logic e_zh, input logic e_zl,
+                                 input logic t1, input logic t2, input logic t2_p22,
+                                 input logic t3);
+    walk_t w;
+    w.phase      = start;
+    w.passed_p22 = (start == P22);
+
+    if (w.phase == P1 && (e_a || e_pk || e_zh || t1)) begin
+      if (e_pk && !e_a && !e_zh && !t1) begin
+        w.phase      = last_p22 ? P3 : P22;
+        w.passed_p22 = !last_p22;
+      end else begin
+        w.phase = P21;
+      end
+    end
+
+    if (w.phase == P21 && (e_pk || t2))
+      w.phase = P3;
+
+    // A 2-2 phase that has drained the inductor has nothing left for the
+    // boost output, and phase 3 would only drive the current negative.
+    if (w.phase == P22 && e_zl && start == P22)
+      w.phase = P4;
+    else if (w.phase == P22 && (e_a || t2_p22))
+      w.phase = P3;
+
+    if (w.phase == P3 && (e_b || (e_zh && start == P3) || t3))
+      w.phase = P4;
+
+    return w;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Reset release and event synchronisers
+  // --------------------------------------------------------------------------
+  logic [1:0] reset_sync;
+  logic       running;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+  assign running = reset_sync[1];
+
+  logic [4:0] event_meta, event_sync;   // {pk, a_ok, b_ok, zh, zl}
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      event_meta <= '0;
+      event_sync <= '0;
+    end else begin
+      event_meta <= {pk, a_ok, b_ok, zh, zl};
+      event_sync <= event_meta;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Cycle counter, phase register, dwell and arms
+  // --------------------------------------------------------------------------
+  logic [4:0] count, count_next;
+  logic [2:0] phase_q, phase_next;
+  logic [1:0] dwell, dwell_next;
+  logic       last_p22, last_p22_next, had_p22, had_p22_next;
+  logic [4:0] arm_q, arm_next, arm_d1, arm_d2;   // {pk, a, b, zh, zl}
+
+  logic t1, t2, t2_late, t3;
+  assign t1      = (count >= P1_LIMIT);
+  assign t2      = (count >= P2_LIMIT);
+  assign t2_late = (count >= P2_LIMIT + 5'd2);
+  assign t3      = (count >= P3_LIMIT);
+
+  // Synchronised events count only once their arm has been high for the two
+  // clocks that flush the synchroniser, so a value from before a re-arm is
+  // never taken as new.
+  logic [4:0] event_valid;
+  assign event_valid = event_sync & arm_d2 & arm_q;
+
+  // The register leaves 2-2 on its time-out two clocks late, so that a zl
+  // which ended 2-2 just before the time-out has passed the synchroniser and
+  // takes the register to phase 4 as it took the enables.
+  walk_t registered_walk;
+  assign registered_walk = walk(phase_q, last_p22,
+                                event_valid[4], event_valid[3], event_valid[2],
+                                event_valid[1], event_valid[0], t1, t2, t2_late, t3);
+
+  always_comb begin
+    count_next    = count + 5'd1;
+    phase_next    = registered_walk.phase;
+    last_p22_next = last_p22;
+    had_p22_next  = had_p22 | registered_walk.passed_p22;
+
+    if (!running) begin
+      count_next    = '0;
+      phase_next    = IDLE;
+      last_p22_next = 1'b0;
+      had_p22_next  = 1'b0;
+    end else if (phase_q == IDLE || count == LAST_CLOCK) begin
+      count_next    = '0;
+      phase_next    = P1;
+      last_p22_next = had_p22 | registered_walk.passed_p22;
+      had_p22_next  = 1'b0;
+    end
+
+    if (phase_next != phase_q)
+      dwell_next = '0;
+    else if (dwell == ZERO_BLANKING)
+      dwell_next = dwell;
+    else
+      dwell_next = dwell + 2'd1;
+
+    // Arms are decoded from the next state and registered with it, so they
+    // move on the same edge as the phase register and never glitch.
+    arm_next[4] = (phase_next == P1 && count_next >= PEAK_BLANKING) || phase_next == P21;
+    arm_next[3] = (phase_next == P1 || phase_next == P22);
+    arm_next[2] = (phase_next == P1 || phase_next == P21 || phase_next == P22 || phase_next == P3);
+    arm_next[1] = (phase_next == P1 || phase_next == P3) && dwell_next == ZERO_BLANKING;
+    arm_next[0] = (phase_next == P22 || phase_next == P4) && dwell_next == ZERO_BLANKING;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count    <= '0;
+      phase_q  <= IDLE;
+      dwell    <= '0;
+      last_p22 <= 1'b0;
+      had_p22  <= 1'b0;
+      arm_q    <= '0;
+      arm_d1   <= '0;
+      arm_d2   <= '0;
+    end else begin
+      count    <= count_next;
+      phase_q  <= phase_next;
+      dwell    <= dwell_next;
+      last_p22 <= last_p22_next;
+      had_p22  <= had_p22_next;
+      arm_q    <= arm_next;
+      arm_d1   <= arm_next & arm_q;
+      arm_d2   <= arm_next & arm_d1;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Effective phase and switch enables
+  // --------------------------------------------------------------------------
+  // The latched events end a phase at once, ahead of the synchroniser. Each
+  // latch is held reset while its arm is low, and masking with the arm keeps a
+  // latch that is still resetting from acting.
+  walk_t live_walk;
+  logic [2:0] live;
+  assign live_walk = walk(phase_q, last_p22,
+                          pk & arm_q[4], a_ok & arm_q[3], b_ok & arm_q[2],
+                          zh & arm_q[1], zl & arm_q[0], t1, t2, t2, t3);
+  assign live = live_walk.phase;
+
+  // The live walk's own record of 2-2 is left unused: the cycle's record comes
+  // from the synchronised walk, which cannot go metastable.
+  logic unused_live;
+  assign unused_live = live_walk.passed_p22;
+
+  // zl opens SW2 in phase 4
+  assign en1 = (live == P1) || (live == P21) || (live == P3);
+  assign en2 = (live == P22) || (live == P4 && !(zl & arm_q[0]));
+  assign en3 = (live == P21) || (live == P4);
+  assign en4 = (live == P1) || (live == P22);
+  assign en5 = (live == P3);
+  assign p4  = (live == P4);
+
+  // zl reads LX1 against PGND. When a_ok or the time-out hands 2-2 over to
+  // phase 3 ahead of the register, LX1 rises to VIN and zl would latch and
+  // end phase 3 at once, so its arm drops then unless zl has already set.
+  logic leaving_p22;
+  assign leaving_p22 = (phase_q == P22) && ((a_ok && arm_q[3]) || t2);
+
+  assign arm_pk = arm_q[4];
+  assign arm_a  = arm_q[3];
+  assign arm_b  = arm_q[2];
+  assign arm_zh = arm_q[1];
+  assign arm_zl = arm_q[0] && (zl || !leaving_p22);
+
+  assign ramp_a = en4;
+  assign ramp_b = en5;
+  assign phase  = live;
+
+endmodule

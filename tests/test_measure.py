@@ -1,0 +1,286 @@
+# ============================================================================
+# test_measure.py : known answers for the converter figures
+# ============================================================================
+import io
+import os
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stdout
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+PERIOD = measure.PERIOD
+
+
+def write_raw(path, vectors):
+    """An ngspice binary rawfile (real, one plot) holding the given vectors."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    lines = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
+    table = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    with open(path, "wb") as handle:
+        handle.write(("\n".join(lines) + "\nBinary:\n").encode("ascii"))
+        handle.write(table.tobytes())
+
+
+def synthetic_run(cycles=40, start=100e-9, points_per_cycle=200, vouta_wave=None, voutb_wave=None,
+                  peaks=None, codes=None):
+    """A converter run with a triangular inductor current and chosen outputs."""
+    time = np.linspace(0.0, start + cycles * PERIOD, int(points_per_cycle * (cycles + 1)) + 1)
+    phase = np.clip((time - start) / PERIOD, -1, None)
+    cycle = np.floor(phase).astype(int)
+    within = phase - cycle
+    peaks = peaks if peaks is not None else [0.06] * cycles
+    peak_now = np.array([peaks[k] if 0 <= k < cycles else 0.0 for k in cycle])
+    il = np.where(cycle >= 0, 0.03 + (peak_now - 0.03) * (1 - np.abs(2 * within - 1)), 0.0)
+    if codes is None:
+        codes = [[1, 2, 4, 5]] * cycles
+    code = np.zeros_like(time, dtype=int)
+    for k in range(cycles):
+        inside = cycle == k
+        parts = codes[k]
+        slot = np.minimum((within[inside] * len(parts)).astype(int), len(parts) - 1)
+        code[inside] = np.array(parts)[slot]
+    vouta = vouta_wave(time) if vouta_wave else np.full_like(time, 1.2)
+    voutb = voutb_wave(time) if voutb_wave else np.full_like(time, 3.0)
+    voa = 1.2
+    return {
+        "time": time, "il": il, "vouta": vouta, "voutb": voutb,
+        "pin": np.full_like(time, 0.05), "pouta": np.full_like(time, 0.012), "poutb": np.full_like(time, 0.03),
+        "stored": np.full_like(time, 1e-6),
+        "ph2": voa * ((code >> 2) & 1), "ph1": voa * ((code >> 1) & 1), "ph0": voa * (code & 1),
+        "i_vdda": np.full_like(time, 200e-6), "i_vins": np.full_like(time, 30e-6),
+        "i_voa": np.full_like(time, 180e-6), "i_sensa": np.full_like(time, 3e-6),
+        "i_sensb": np.full_like(time, 3e-6), "vsup": np.full_like(time, 1.8),
+    }
+
+
+class Rawfile(unittest.TestCase):
+    def test_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "a.raw")
+            write_raw(path, {"time": [0.0, 1.0, 2.0], "vouta": [1.0, 1.5, 2.0]})
+            vectors = measure.read_raw(path)
+            self.assertEqual(list(vectors), ["time", "vouta"])
+            self.assertAlmostEqual(vectors["vouta"][1], 1.5)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_raw("/nonexistent/converter.raw")
+
+    def test_truncated_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "a.raw")
+            write_raw(path, {"time": [0.0, 1.0, 2.0], "vouta": [1.0, 1.5, 2.0]})
+            with open(path, "rb") as handle:
+                data = handle.read()
+            with open(path, "wb") as handle:
+                handle.write(data[:-9])
+            with self.assertRaises(measure.MeasureError):
+                measure.read_raw(path)
+
+    def test_text_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "a.raw")
+            with open(path, "w") as handle:
+                handle.write("Title: x\nValues:\n0 0 1\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_raw(path)
+
+    def test_not_finite_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "a.raw")
+            write_raw(path, {"time": [0.0, 1.0], "vouta": [1.0, float("nan")]})
+            with self.assertRaises(measure.MeasureError):
+                measure.read_raw(path)
+
+    def test_missing_vector_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.need({"time": np.zeros(3)}, "il")
+
+
+class OutputError(unittest.TestCase):
+    time = np.linspace(0, 10e-6, 10001)
+
+    def test_ripple_amplitude(self):
+        volts = 1.2 + 0.012 * np.sin(2 * np.pi * 2e6 * self.time)
+        self.assertAlmostEqual(measure.output_error_pct(self.time, volts, 1.2, 1e-6, 9e-6), 1.0, places=3)
+
+    def test_worst_side_in_both_orders(self):
+        high_then_low = np.where(self.time < 5e-6, 1.212, 1.176)
+        low_then_high = np.where(self.time < 5e-6, 1.176, 1.212)
+        for volts in (high_then_low, low_then_high):
+            self.assertAlmostEqual(measure.output_error_pct(self.time, volts, 1.2, 1e-6, 9e-6), 2.0, places=6)
+
+    def test_spike_outside_window_is_not_counted(self):
+        volts = np.full_like(self.time, 1.206)
+        volts[(self.time > 0.5e-6) & (self.time < 0.6e-6)] = 1.5
+        self.assertAlmostEqual(measure.output_error_pct(self.time, volts, 1.2, 1e-6, 9e-6), 0.5, places=6)
+
+    def test_window_outside_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.output_error_pct(self.time, np.ones_like(self.time), 1.2, 5e-6, 20e-6)
+
+
+class Efficiency(unittest.TestCase):
+    time = np.linspace(0, 1.0, 1001)
+
+    def test_plain_ratio(self):
+        value = measure.efficiency_pct(self.time, np.full_like(self.time, 10.0), np.full_like(self.time, 8.0),
+                                       np.zeros_like(self.time), 0.0, 1.0)
+        self.assertAlmostEqual(value, 80.0, places=6)
+
+    def test_stored_energy_sign(self):
+        rising = measure.efficiency_pct(self.time, np.full_like(self.time, 10.0), np.full_like(self.time, 8.0),
+                                        self.time * 1.0, 0.0, 1.0)
+        falling = measure.efficiency_pct(self.time, np.full_like(self.time, 10.0), np.full_like(self.time, 8.0),
+                                         -self.time * 1.0, 0.0, 1.0)
+        self.assertAlmostEqual(rising, 100.0 * 8.0 / 9.0, places=6)
+        self.assertAlmostEqual(falling, 100.0 * 8.0 / 11.0, places=6)
+
+    def test_no_input_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.efficiency_pct(self.time, np.zeros_like(self.time), np.ones_like(self.time),
+                                   np.zeros_like(self.time), 0.0, 1.0)
+
+
+class Peaks(unittest.TestCase):
+    def test_known_peaks_and_step(self):
+        run = synthetic_run(cycles=4, peaks=[0.050, 0.055, 0.050, 0.060])
+        edges = measure.cycle_edges(100e-9, 0, 4)
+        peaks = measure.cycle_peaks(run["time"], run["il"], edges)
+        np.testing.assert_allclose(peaks, [0.050, 0.055, 0.050, 0.060], atol=1e-4)
+        self.assertAlmostEqual(measure.peak_step_pct(peaks), 100.0 * 0.010 / 0.05375, places=1)
+
+    def test_largest_step_in_both_orders(self):
+        first = measure.peak_step_pct([0.060, 0.050, 0.052, 0.054])
+        last = measure.peak_step_pct([0.054, 0.052, 0.050, 0.060])
+        self.assertAlmostEqual(first, 100.0 * 0.010 / 0.054, places=6)
+        self.assertAlmostEqual(last, 100.0 * 0.010 / 0.054, places=6)
+
+    def test_one_cycle_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.peak_step_pct([0.05])
+
+
+class Phases(unittest.TestCase):
+    def test_counts_and_order(self):
+        codes = [[1, 2, 4, 5], [1, 3, 4, 5]] * 5
+        run = synthetic_run(cycles=10, codes=codes)
+        code = measure.phase_code([run["ph2"], run["ph1"], run["ph0"]])
+        edges = measure.cycle_edges(measure.first_cycle(run["time"], code), 0, 10)
+        self.assertEqual(measure.cycles_with_phase(run["time"], code, edges, "2-1"), 5)
+        self.assertEqual(measure.cycles_with_phase(run["time"], code, edges, "2-2"), 5)
+        self.assertEqual(measure.cycles_with_phase(run["time"], code, edges, "3"), 10)
+
+    def test_code_bit_order(self):
+        # 2-2 is code 3 and phase 3 is code 4: a swapped bit order would mix them up
+        self.assertEqual(int(measure.phase_code([np.array([0.0]), np.array([1.2]), np.array([1.2])])[0]), 3)
+        self.assertEqual(int(measure.phase_code([np.array([1.2]), np.array([0.0]), np.array([0.0])])[0]), 4)
+
+    def test_idle_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.first_cycle(np.arange(4.0), np.zeros(4, dtype=int))
+
+    def test_gated_average(self):
+        time = np.linspace(0, PERIOD, 1001)
+        code = np.where(time < PERIOD / 2, 1, 5)
+        current = np.full_like(time, 0.030)
+        averages = measure.gated_average(time, current, code, np.array([0.0, PERIOD]))
+        self.assertAlmostEqual(averages[0], 0.015, places=4)
+
+
+class Loop(unittest.TestCase):
+    def test_overshoot_of_known_response(self):
+        averages = [15.0] * 10 + [18.0, 19.5, 18.3, 18.0] + [18.0] * 26
+        self.assertAlmostEqual(measure.overshoot_pct(averages, 10), 50.0, places=6)
+
+    def test_overshoot_of_falling_step(self):
+        averages = [18.0] * 10 + [15.0, 14.4, 15.0] + [15.0] * 27
+        self.assertAlmostEqual(measure.overshoot_pct(averages, 10), 20.0, places=6)
+
+    def test_no_overshoot(self):
+        averages = [15.0] * 10 + [16.0, 17.0, 17.5, 17.8] + [18.0] * 26
+        self.assertEqual(measure.overshoot_pct(averages, 10), 0.0)
+
+    def test_flat_step_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.overshoot_pct([15.0] * 40, 10)
+
+    def test_drift_sign_and_size(self):
+        time = np.linspace(0, 40 * PERIOD, 40001)
+        volts = 3.0 + 2e-3 * time / time[-1]
+        edges = measure.cycle_edges(0.0, 0, 40)
+        self.assertAlmostEqual(measure.drift_mv(time, volts, edges), 2.0 * 38 / 40, places=3)
+        self.assertAlmostEqual(measure.drift_mv(time, volts[::-1], edges), -2.0 * 38 / 40, places=3)
+
+
+class Boundary(unittest.TestCase):
+    def test_interpolated_load(self):
+        self.assertAlmostEqual(measure.boundary_load([20, 22, 24, 26], [0.0, 0.0, 0.5, 0.5]), 23.0, places=6)
+        self.assertAlmostEqual(measure.boundary_load([20, 22, 24, 26], [0.0, 0.1, 0.4, 0.5]), 23.0, places=6)
+
+    def test_no_crossing_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.boundary_load([20, 22, 24], [0.0, 0.0, 0.0])
+
+    def test_loads_out_of_order_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.boundary_load([24, 22, 20], [0.0, 0.5, 0.5])
+
+    def test_dip(self):
+        self.assertAlmostEqual(measure.efficiency_dip_pts(80.0, 77.0, 82.0), 4.0)
+        self.assertAlmostEqual(measure.efficiency_dip_pts(82.0, 77.0, 80.0), 4.0)
+
+
+class Reports(unittest.TestCase):
+    def run_main(self, run, *arguments):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "converter.raw")
+            write_raw(path, run)
+            output = io.StringIO()
+            with redirect_stdout(output):
+                measure.main([*arguments, "--raw", path])
+        return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.getvalue().splitlines()}
+
+    def test_balanced_worst_error_in_both_orders(self):
+        buck_worse = synthetic_run(vouta_wave=lambda t: 1.2 + 0.018 + 0 * t, voutb_wave=lambda t: 3.0 - 0.030 + 0 * t)
+        boost_worse = synthetic_run(vouta_wave=lambda t: 1.2 - 0.006 + 0 * t, voutb_wave=lambda t: 3.0 + 0.060 + 0 * t)
+        first = self.run_main(buck_worse, "balanced", "--first", "5", "--last", "30")
+        second = self.run_main(boost_worse, "balanced", "--first", "5", "--last", "30")
+        self.assertAlmostEqual(first["worst_error_pct"], 1.5, places=4)
+        self.assertAlmostEqual(second["worst_error_pct"], 2.0, places=4)
+
+    def test_balanced_controller_current(self):
+        figures = self.run_main(synthetic_run(), "balanced", "--first", "5", "--last", "30")
+        efficiency = 100.0 * 0.042 / 0.05
+        referred = ((180e-6 + 3e-6) * 1.2 + 3e-6 * 3.0) / (1.8 * efficiency / 100.0)
+        self.assertAlmostEqual(figures["efficiency_pct"], efficiency, places=4)
+        self.assertAlmostEqual(figures["controller_ua"], 1e6 * (230e-6 + referred), places=3)
+
+    def test_case_figures(self):
+        figures = self.run_main(synthetic_run(codes=[[1, 2, 4, 5], [1, 3, 4, 5]] * 20), "case", "--first", "10", "--last", "30")
+        self.assertEqual(figures["cycles_p21"], 10)
+        self.assertEqual(figures["cycles_p22"], 10)
+        self.assertAlmostEqual(figures["il_least_ma"], 30.0, delta=0.2)
+        self.assertAlmostEqual(figures["peak_step_pct"], 0.0, delta=0.05)
+
+    def test_window_past_the_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.run_main(synthetic_run(cycles=20), "case", "--first", "10", "--last", "30")
+
+    def test_missing_vector_fails(self):
+        run = synthetic_run()
+        del run["pin"]
+        with self.assertRaises(measure.MeasureError):
+            self.run_main(run, "case", "--first", "5", "--last", "30")
+
+
+if __name__ == "__main__":
+    unittest.main()
