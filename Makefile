@@ -39,6 +39,7 @@ model: $(MODEL_VVP)
 model-sweep: $(MODEL_VVP)
 	model/sweep.sh $(MODEL_VVP) 15e-3 | tee build/model/sweep_15.txt
 	model/sweep.sh $(MODEL_VVP) 5e-3 | tee build/model/sweep_5.txt
+	python3 model/sweep_table.py build/model/sweep_15.txt > doc/model_sweep.rst
 
 # ----------------------------------------------------------------------------
 # Simulation and tests

@@ -9,15 +9,18 @@
 .include ../netlist/tandem.spice
 .include trim_code.inc
 
+* A switching run needs no tighter tolerance than this. With the default
+* charge tolerance the gate charge of the power switches forces steps that
+* double the run time and move the inductor peak by less than 1 mA.
+.option reltol=1e-3 chgtol=1e-12
+
 * ----------------------------------------------------------------------------
-* References, bias and trims (both passes)
+* Reference and trims (both passes)
 * ----------------------------------------------------------------------------
 vbench  bref    0       {vdd}
 vrefsrc vrefs   0       0.40
 rref    vrefs   vref    1k
 cref    vref    0       10p
-iibias  bref    ibias   10u
-ribias  ibias   0       10meg
 vta0    ta0     0       {vdd*(trima-2*floor(trima/2))}
 vta1    ta1     0       {vdd*(floor(trima/2)-2*floor(trima/4))}
 vta2    ta2     0       {vdd*floor(trima/4)}
@@ -99,8 +102,10 @@ vm_sa   vouta   sensa   0
 vm_sb   voutb   sensb   0
 
 * ----------------------------------------------------------------------------
-* Freewheel reference, reset and clock
+* Bias, freewheel reference, reset and clock
 * ----------------------------------------------------------------------------
+iibias  bref    ibias   10u
+ribias  ibias   0       10meg
 iirf    bref    iref_fw pwl(0 {iref} {t_iref} {iref} {t_iref+10n} {iref*iref_step})
 rirf    iref_fw 0       10meg
 vrst    rsts    0       pwl(0 0 100n 0 101n {voa})

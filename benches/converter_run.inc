@@ -2,6 +2,7 @@
 * converter_run.inc : trip search, transient run and waveform export
 * ============================================================================
 .csparam t_end = {t_end}
+.csparam tran_step = {tran_step}
 
 .control
 * pass 1: trip points
@@ -22,7 +23,7 @@ save v(vouta) v(voutb) v(capa) v(capb) i(vm_il) v(vsup2) i(vm_in) i(vm_la) i(vm_
 +    i(vm_vdda) i(vm_vins) i(vm_voa) i(vm_sa) i(vm_sb)
 +    v(vin) v(lx1) v(lx2) v(xdut.sw3d) v(xdut.xps.sw4d)
 +    v(xdut.g1) v(xdut.xps.g2) v(xdut.g3) v(xdut.xps.g4) v(xdut.xps.g5)
-tran 0.5n $&t_end
+tran $&tran_step $&t_end
 rusage cputime
 
 * waveform for the figures

@@ -62,7 +62,7 @@ def converter_parameters(load_a, load_b, cycles, trima=None, trimb=None):
     parameters = {
         "load_a": f"{load_a}m", "load_a2": f"{load_a}m", "t_step": 1, "load_b": f"{load_b}m",
         "iref": "15u", "iref_step": 1, "t_iref": 1, "va0": 1.2, "vb0": 3.0,
-        "t_end": f"{{150n + {cycles}*500n + 100n}}",
+        "t_end": f"{{150n + {cycles}*500n + 100n}}", "tran_step": "4n",
     }
     if trima is not None:
         parameters["trima"] = trima

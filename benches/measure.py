@@ -9,6 +9,7 @@ It reads $SIGNOFF_DIR/converter.raw and prints `name = number` lines.
 
 import argparse
 import os
+import re
 import sys
 
 import numpy as np
@@ -43,7 +44,8 @@ def read_raw(path):
         if in_variables:
             parts = line.split()
             if len(parts) >= 3 and parts[0].isdigit():
-                names.append(parts[1].lower())
+                # ngspice writes a vector made by let as v(name) or i(name)
+                names.append(re.sub(r"^[vi]\((.*)\)$", r"\1", parts[1].lower()))
             continue
         key, _, value = line.partition(":")
         fields[key.strip().lower()] = value.strip()

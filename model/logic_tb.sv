@@ -166,7 +166,7 @@ module logic_tb;
       if (u_seq.count >= 20 && phase == P1) fail("phase 1 past clock 20");
       if (u_seq.count >= 26 && (phase == P21 || phase == P22)) fail("phase 2 past clock 26");
       if (u_seq.count >= 30 && phase == P3) fail("phase 3 past clock 30");
-      if (u_seq.phase_q == P1 && u_seq.count < 2 && arm_pk) fail("pk armed inside its blanking");
+      if (u_seq.phase_q == P1 && u_seq.count < 4 && arm_pk) fail("pk armed inside its blanking");
       if ((arm_zh || arm_zl) && since_entry < 2) fail("zero-current event armed inside its blanking");
     end
     if (reset_applied && unknown_outputs()) begin

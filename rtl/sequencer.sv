@@ -41,30 +41,33 @@ module sequencer (
   localparam logic [4:0] P2_LIMIT      = 5'd26;
   localparam logic [4:0] P3_LIMIT      = 5'd30;
   localparam logic [1:0] ZERO_BLANKING = 2'd3;
-  localparam logic [4:0] PEAK_BLANKING = 5'd2;
+  localparam logic [4:0] PEAK_BLANKING = 5'd4;
+
+  // Arm bits. Each zero-current detector has one arm for each phase that it
+  // ends, so a detector armed in one phase never acts in the next while the
+  // phase register and the arms change together.
+  localparam int PK = 6, A = 5, B = 4, ZH1 = 3, ZH3 = 2, ZL22 = 1, ZL4 = 0;
 
   // --------------------------------------------------------------------------
   // Phase walk
   // --------------------------------------------------------------------------
   // Several latched events can end several phases before the phase register
   // moves, so the walk passes on from phase to phase in one evaluation.
-  // zh and zl end only the registered phase they were armed in.
   typedef struct packed {
     logic [2:0] phase;
     logic       passed_p22;
   } walk_t;
 
   function automatic walk_t walk(input logic [2:0] start, input logic last_p22,
-                                 input logic e_pk, input logic e_a, input logic e_b,
-                                 input logic e_zh, input logic e_zl,
+                                 input logic [6:0] e,
                                  input logic t1, input logic t2, input logic t2_p22,
                                  input logic t3);
     walk_t w;
     w.phase      = start;
     w.passed_p22 = (start == P22);
 
-    if (w.phase == P1 && (e_a || e_pk || e_zh || t1)) begin
-      if (e_pk && !e_a && !e_zh && !t1) begin
+    if (w.phase == P1 && (e[A] || e[PK] || e[ZH1] || t1)) begin
+      if (e[PK] && !e[A] && !e[ZH1] && !t1) begin
         w.phase      = last_p22 ? P3 : P22;
         w.passed_p22 = !last_p22;
       end else begin
@@ -72,17 +75,17 @@ module sequencer (
       end
     end
 
-    if (w.phase == P21 && (e_pk || t2))
+    if (w.phase == P21 && (e[PK] || t2))
       w.phase = P3;
 
     // A 2-2 phase that has drained the inductor has nothing left for the
     // boost output, and phase 3 would only drive the current negative.
-    if (w.phase == P22 && e_zl && start == P22)
+    if (w.phase == P22 && e[ZL22])
       w.phase = P4;
-    else if (w.phase == P22 && (e_a || t2_p22))
+    else if (w.phase == P22 && (e[A] || t2_p22))
       w.phase = P3;
 
-    if (w.phase == P3 && (e_b || (e_zh && start == P3) || t3))
+    if (w.phase == P3 && (e[B] || e[ZH3] || t3))
       w.phase = P4;
 
     return w;
@@ -119,7 +122,7 @@ module sequencer (
   logic [2:0] phase_q, phase_next;
   logic [1:0] dwell, dwell_next;
   logic       last_p22, last_p22_next, had_p22, had_p22_next;
-  logic [4:0] arm_q, arm_next, arm_d1, arm_d2;   // {pk, a, b, zh, zl}
+  logic [6:0] arm_q, arm_next, arm_d1, arm_d2;
 
   logic t1, t2, t2_late, t3;
   assign t1      = (count >= P1_LIMIT);
@@ -130,16 +133,16 @@ module sequencer (
   // Synchronised events count only once their arm has been high for the two
   // clocks that flush the synchroniser, so a value from before a re-arm is
   // never taken as new.
-  logic [4:0] event_valid;
-  assign event_valid = event_sync & arm_d2 & arm_q;
+  logic [6:0] event_seen, event_valid;
+  assign event_seen  = {event_sync[4], event_sync[3], event_sync[2],
+                        event_sync[1], event_sync[1], event_sync[0], event_sync[0]};
+  assign event_valid = event_seen & arm_d2 & arm_q;
 
   // The register leaves 2-2 on its time-out two clocks late, so that a zl
   // which ended 2-2 just before the time-out has passed the synchroniser and
   // takes the register to phase 4 as it took the enables.
   walk_t registered_walk;
-  assign registered_walk = walk(phase_q, last_p22,
-                                event_valid[4], event_valid[3], event_valid[2],
-                                event_valid[1], event_valid[0], t1, t2, t2_late, t3);
+  assign registered_walk = walk(phase_q, last_p22, event_valid, t1, t2, t2_late, t3);
 
   always_comb begin
     count_next    = count + 5'd1;
@@ -168,11 +171,13 @@ module sequencer (
 
     // Arms are decoded from the next state and registered with it, so they
     // move on the same edge as the phase register and never glitch.
-    arm_next[4] = (phase_next == P1 && count_next >= PEAK_BLANKING) || phase_next == P21;
-    arm_next[3] = (phase_next == P1 || phase_next == P22);
-    arm_next[2] = (phase_next == P1 || phase_next == P21 || phase_next == P22 || phase_next == P3);
-    arm_next[1] = (phase_next == P1 || phase_next == P3) && dwell_next == ZERO_BLANKING;
-    arm_next[0] = (phase_next == P22 || phase_next == P4) && dwell_next == ZERO_BLANKING;
+    arm_next[PK]   = (phase_next == P1 && count_next >= PEAK_BLANKING) || phase_next == P21;
+    arm_next[A]    = (phase_next == P1 || phase_next == P22);
+    arm_next[B]    = (phase_next == P1 || phase_next == P21 || phase_next == P22 || phase_next == P3);
+    arm_next[ZH1]  = phase_next == P1  && dwell_next == ZERO_BLANKING;
+    arm_next[ZH3]  = phase_next == P3  && dwell_next == ZERO_BLANKING;
+    arm_next[ZL22] = phase_next == P22 && dwell_next == ZERO_BLANKING;
+    arm_next[ZL4]  = phase_next == P4  && dwell_next == ZERO_BLANKING;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -203,11 +208,12 @@ module sequencer (
   // The latched events end a phase at once, ahead of the synchroniser. Each
   // latch is held reset while its arm is low, and masking with the arm keeps a
   // latch that is still resetting from acting.
+  logic [6:0] event_live;
+  assign event_live = {pk, a_ok, b_ok, zh, zh, zl, zl} & arm_q;
+
   walk_t live_walk;
   logic [2:0] live;
-  assign live_walk = walk(phase_q, last_p22,
-                          pk & arm_q[4], a_ok & arm_q[3], b_ok & arm_q[2],
-                          zh & arm_q[1], zl & arm_q[0], t1, t2, t2, t3);
+  assign live_walk = walk(phase_q, last_p22, event_live, t1, t2, t2, t3);
   assign live = live_walk.phase;
 
   // The live walk's own record of 2-2 is left unused: the cycle's record comes
@@ -217,7 +223,7 @@ module sequencer (
 
   // zl opens SW2 in phase 4
   assign en1 = (live == P1) || (live == P21) || (live == P3);
-  assign en2 = (live == P22) || (live == P4 && !(zl & arm_q[0]));
+  assign en2 = (live == P22) || (live == P4 && !(event_live[ZL4] || event_live[ZL22]));
   assign en3 = (live == P21) || (live == P4);
   assign en4 = (live == P1) || (live == P22);
   assign en5 = (live == P3);
@@ -227,13 +233,13 @@ module sequencer (
   // phase 3 ahead of the register, LX1 rises to VIN and zl would latch and
   // end phase 3 at once, so its arm drops then unless zl has already set.
   logic leaving_p22;
-  assign leaving_p22 = (phase_q == P22) && ((a_ok && arm_q[3]) || t2);
+  assign leaving_p22 = (phase_q == P22) && ((a_ok && arm_q[A]) || t2);
 
-  assign arm_pk = arm_q[4];
-  assign arm_a  = arm_q[3];
-  assign arm_b  = arm_q[2];
-  assign arm_zh = arm_q[1];
-  assign arm_zl = arm_q[0] && (zl || !leaving_p22);
+  assign arm_pk = arm_q[PK];
+  assign arm_a  = arm_q[A];
+  assign arm_b  = arm_q[B];
+  assign arm_zh = arm_q[ZH1] || arm_q[ZH3];
+  assign arm_zl = (arm_q[ZL22] || arm_q[ZL4]) && (zl || !leaving_p22);
 
   assign ramp_a = en4;
   assign ramp_b = en5;

@@ -70,6 +70,12 @@ class Rawfile(unittest.TestCase):
             self.assertEqual(list(vectors), ["time", "vouta"])
             self.assertAlmostEqual(vectors["vouta"][1], 1.5)
 
+    def test_type_wrapped_names(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "a.raw")
+            write_raw(path, {"time": [0.0, 1.0], "v(vouta)": [1.0, 1.5], "i(il)": [0.1, 0.2]})
+            self.assertEqual(list(measure.read_raw(path)), ["time", "vouta", "il"])
+
     def test_missing_file_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.read_raw("/nonexistent/converter.raw")
