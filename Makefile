@@ -58,8 +58,12 @@ signoff: all
 
 test: unit signoff
 
+# The trim bench runs at code 4 and prints the codes that it finds.
 trim: $(COSIM)
-	scripts/write_trim.sh
+	signoff sim signoff/tandem.toml trim --corner tt | tee build/trim.out
+	python3 benches/converter_runs.py write-trim \
+	    $$(sed -n 's/.*code_a=\([0-9]\).*/\1/p' build/trim.out) \
+	    $$(sed -n 's/.*code_b=\([0-9]\).*/\1/p' build/trim.out)
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ balanced: converter at 10/10 mA, freewheel reference step at cycle 60
 .param iref = 15u  iref_step = 1.2  t_iref = {150n + 60*500n}
 .param va0 = 1.2  vb0 = 3.0
 .param t_end = {150n + 100*500n + 100n}
-.param tran_step = 4n
+.param tran_step = 1n
 .include converter.inc
 .include converter_run.inc
 .end

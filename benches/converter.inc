@@ -11,7 +11,10 @@
 
 * A switching run needs no tighter tolerance than this. With the default
 * charge tolerance the gate charge of the power switches forces steps that
-* double the run time and move the inductor peak by less than 1 mA.
+* double the run time and move the inductor peak by less than 1 mA. Each
+* deck sets tran_step, the largest step, to 1 ns: the bridges pass an event
+* to the sequencer at the first timepoint past its threshold, so a longer
+* step adds up to its own length of jitter to every phase.
 .option reltol=1e-3 chgtol=1e-12
 
 * ----------------------------------------------------------------------------

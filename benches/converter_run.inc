@@ -24,7 +24,7 @@ save v(vouta) v(voutb) v(capa) v(capb) i(vm_il) v(vsup2) i(vm_in) i(vm_la) i(vm_
 +    v(vin) v(lx1) v(lx2) v(xdut.sw3d) v(xdut.xps.sw4d)
 +    v(xdut.g1) v(xdut.xps.g2) v(xdut.g3) v(xdut.xps.g4) v(xdut.xps.g5)
 tran $&tran_step $&t_end
-rusage cputime
+rusage time
 
 * waveform for the figures
 let il = i(vm_il)

@@ -52,9 +52,11 @@ def deck_text(title, parameters):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise measure.MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    # The run's own values come last, because the last .param wins over the
+    # committed trim codes.
     lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f".param {name} = {value}" for name, value in parameters.items()]
-    lines += inline(BENCHES / "converter.inc") + inline(BENCHES / "converter_run.inc") + [".end", ""]
+    lines += inline(BENCHES / "converter.inc") + inline(BENCHES / "converter_run.inc")
+    lines += [f".param {name} = {value}" for name, value in parameters.items()] + [".end", ""]
     return "\n".join(lines)
 
 
@@ -62,7 +64,7 @@ def converter_parameters(load_a, load_b, cycles, trima=None, trimb=None):
     parameters = {
         "load_a": f"{load_a}m", "load_a2": f"{load_a}m", "t_step": 1, "load_b": f"{load_b}m",
         "iref": "15u", "iref_step": 1, "t_iref": 1, "va0": 1.2, "vb0": 3.0,
-        "t_end": f"{{150n + {cycles}*500n + 100n}}", "tran_step": "4n",
+        "t_end": f"{{150n + {cycles}*500n + 100n}}", "tran_step": "1n",
     }
     if trima is not None:
         parameters["trima"] = trima
@@ -114,6 +116,20 @@ def committed_codes():
     return int(codes["trima"]), int(codes["trimb"])
 
 
+def write_trim_include(code_a, code_b):
+    """Commit the codes that the trim bench found at typical."""
+    for code in (code_a, code_b):
+        if not 0 <= code <= 7:
+            raise measure.MeasureError(f"trim code {code} lies outside 0 to 7")
+    (BENCHES / "trim_code.inc").write_text(
+        "* " + "=" * 76 + "\n"
+        "* trim_code.inc : committed divider trim codes\n"
+        "* " + "=" * 76 + "\n"
+        "* Written by `make trim` from the trim bench at tt; code 4 is nominal.\n"
+        f".param trima = {code_a}\n"
+        f".param trimb = {code_b}\n")
+
+
 def trim(cycles):
     folder = run("code4", converter_parameters(10, 10, cycles, NOMINAL_CODE, NOMINAL_CODE))
     vectors, time, code, edges, figures = window(folder, cycles - 40, cycles)
@@ -158,12 +174,18 @@ def boundary(scan_loads, scan_cycles, steady_cycles):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("kind", choices=["trim", "boundary"])
+    parser.add_argument("kind", choices=["trim", "boundary", "write-trim"])
+    parser.add_argument("codes", nargs="*", type=int, help="write-trim: the codes of VOUTA and VOUTB")
     parser.add_argument("--cycles", type=int, default=60, help="cycles of the trim run")
-    parser.add_argument("--scan", default="16,20,24,28", help="buck loads of the boundary scan, mA")
-    parser.add_argument("--scan-cycles", type=int, default=60)
-    parser.add_argument("--steady-cycles", type=int, default=80)
+    parser.add_argument("--scan", default="18,22,26", help="buck loads of the boundary scan, mA")
+    parser.add_argument("--scan-cycles", type=int, default=40)
+    parser.add_argument("--steady-cycles", type=int, default=60)
     options = parser.parse_args(argv)
+    if options.kind == "write-trim":
+        if len(options.codes) != 2:
+            raise measure.MeasureError("write-trim takes two codes")
+        write_trim_include(*options.codes)
+        return 0
     if options.kind == "trim":
         figures = trim(options.cycles)
     else:

@@ -47,10 +47,15 @@ il     0      lx2    50m
 vp4    p4s    0      {voa}
 rp4    p4s    p4     1k
 
+* The bench current rises from zero in a DC sweep, so each point starts from
+* the solution of the one before. Some mismatch samples at ss_cold find no
+* operating point when the 50 mA is applied at once.
 .control
 save i(vret)
-op
-let ratio_error_pct = 100*(1000*i(vret)/50m-1)
+dc il 0 50m 2.5m
+let sensed = i(vret)
+let last = length(sensed) - 1
+let ratio_error_pct = 100*(1000*sensed[last]/50m-1)
 print ratio_error_pct
 .endc
 

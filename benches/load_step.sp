@@ -7,7 +7,7 @@ load_step: buck load step from 2 to 20 mA at a 10 mA boost load
 .param iref = 15u  iref_step = 1  t_iref = 1
 .param va0 = 1.2  vb0 = 3.0
 .param t_end = {150n + 100*500n + 100n}
-.param tran_step = 4n
+.param tran_step = 1n
 .include converter.inc
 .include converter_run.inc
 .end

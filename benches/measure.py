@@ -181,16 +181,20 @@ def cycle_means(time, values, edges):
                      for begin, end in zip(edges[:-1], edges[1:])])
 
 
-def drift_mv(time, volts, edges, pattern=2):
-    """Change of the output, averaged over whole patterns, across the window, in mV.
+def drift_mv(time, volts, edges):
+    """Drift of the output across the window, in mV.
 
-    The mean over the first `pattern` cycles is compared with the mean over
-    the last `pattern` cycles, so a 2-1/2-2 alternation does not count.
+    A least-squares line through the output's cycle means, times the length
+    of the window in cycles. A 2-1/2-2 pattern, regular or not, moves single
+    cycle means by a few mV about the line but does not tilt it, while an
+    output that is not served drifts along the whole window.
     """
-    if len(edges) < 2 * pattern + 1:
-        raise MeasureError("the window is shorter than two patterns")
+    if len(edges) < 5:
+        raise MeasureError("the window is shorter than four cycles")
     means = cycle_means(time, volts, edges)
-    return float(1e3 * (np.mean(means[-pattern:]) - np.mean(means[:pattern])))
+    index = np.arange(len(means), dtype=float)
+    slope = np.polyfit(index, means, 1)[0]
+    return float(1e3 * slope * len(means))
 
 
 def overshoot_pct(averages, step_index, settle=10):

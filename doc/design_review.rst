@@ -91,7 +91,11 @@ The sequencer was run in Icarus against the first, ideal-block form of the
 model (``make model-sweep``): piecewise-linear inductor current, ideal
 comparators and switch resistances of 0.5 Ohm (SW1, SW5) and 0.4 Ohm (SW2,
 SW3, SW4). Each point runs 300 cycles and is judged over the last 100. The
-figures in this section come from the model, not from transistors.
+figures in this section come from the model, not from transistors. The model
+integrates at 1 mV/us of vc per mA of freewheel error and has no threshold
+hold; the transistor design has moved on to 2 mV/us per mA with the hold
+(sections 4.11 and 4.12), and the model is brought in line under
+model_agreement, which is still in the pending list.
 
 Iref is fixed at 15 mA. With 5 mA the buck output starves at 20/2 mA (6 %
 low at 1.6 V, 12 % at 1.8 V and 32 % at 2.0 V) and at a 28 to 30 mA buck load
@@ -129,10 +133,10 @@ checked by the shortest run that shows it.
        from one that is never served at a 2 mA load.
      - Fixed. Each converter bench first ramps a copy of each divider and
        output comparator to find the output voltage at which its event trips,
-       presets the output there, and reports the drift of the output averaged
-       over whole 2-1/2-2 patterns in the window. Project rows hold the drift
-       within 1 mV.
-     - buck_drift_mv and boost_drift_mv of case1, case2 and balanced
+       presets the output there, and reports the drift of the output over
+       the last 40 cycles as the trend of a least-squares line through its
+       cycle means. Project rows hold the drift within 1 mV.
+     - buck_drift_mv and boost_drift_mv of case1 and case2
    * - C3
      - The controller current left out the sequencer, the dividers, the level
        shifters of SW1 to SW3 and the SW1 replica.
@@ -218,3 +222,77 @@ fix.
    edges, which made the dead times 2.4 to 5.1 ns at tt, and a NAND now lets
    turn-off bypass the delay.
 
+4.10 Lost sequencer events in the co-simulation (open)
+   At ss_cold a b_ok that had latched 156 ns before the phase 3 time-out
+   never ended phase 3, the inductor current ran to -2 mA and the next two
+   cycles lost their freewheel current, which read as a 138 % overshoot of the
+   current loop. In a later case2 run at ss_cold the phase 3 time-out was lost
+   in the same way; the phase lines then read idle for 73 ns, the inductor
+   current ran to -143 mA and VOUTB fell by 150 mV. The Verilated sequencer
+   had taken each event, but the new outputs never reached the circuit; the
+   glue that ngspice ships reports an output only when it differs from the
+   last value that it reported, so a value lost once is never sent again.
+   Four changes were tried in short runs and taken out:
+
+   - glue that reports every output after every evaluation: a cut step at
+     every input event, and more lost events than before;
+   - glue that reports every output after each rising clock edge: in the
+     whole-circuit runs at tt and ff_hot a pk was lost instead, 2-1 ran to its
+     time-out and the inductor peak reached 163 mA;
+   - a logic delay of 2 ns, and one of 1.5 ns, above the 1 ns largest step, so
+     that d_cosim never cuts a step: with 1.5 ns, case1 at tt lost its peak
+     regulation within 10 cycles (peaks of 8 mA, then rising past 100 mA);
+   - a largest step of 2 ns in place of 1 ns: balanced at tt read a loop
+     overshoot of 7,400 %.
+
+   The stock glue, a 0.5 ns logic delay and 1 ns steps stay. The loss is
+   open: the rows that it decides stand in the pending list with this
+   reason, and each such run is named there.
+
+4.11 Peak threshold moved within the cycle
+   At 20/2 mA the peak of a 2-2 cycle, reached early in the cycle, and that of
+   a 2-1 cycle, reached late, differed by 5 to 10 mA, because vc moves with the
+   integrator's ripple through the cycle. The peak step reached 16.6 % at
+   ff_hot. vc now follows the integrator only in phase 4 and in reset, and
+   holds through phases 1 to 3.
+
+4.12 Start-up at 20/2 mA and ss_cold
+   With the integrator gain at 1 mV/us per mA, the buck output starved for
+   70 cycles at ss_cold after reset, 1.4 % low, before the peak had risen far
+   enough, so the last 40 cycles of case2 still held the recovery. With the
+   threshold hold in place the gain was doubled to 2 mV/us per mA. In a run of
+   case2 at ss_cold without lost events (`signoff sim`, schematic, with a glue
+   patch since taken out, 4.10) VOUTA dipped to 1.192 V and was back at
+   1.200 V by cycle 26.
+
+4.13 Drift figure read the pattern
+   The first drift figure compared the mean of the first two cycles of the
+   window with that of the last two. At 20/2 mA and ss_cold the 2-1/2-2
+   pattern is irregular, single cycle means of VOUTA move by 3 mV with it, and
+   the figure read -2.5 mV where the cycle means show no trend (the run of
+   4.12). The figure is now the trend of a least-squares line through the 40
+   cycle means, which gives +0.09 mV for the same run and still reads the full
+   drift of an output that is not served (unit tests of the measurement code).
+
+4.14 Peak step at 20/2 mA (open)
+   peak_stability_case2 asks for a peak step within 10 % over the last 40
+   cycles of case2. Three changes were made for it: the integrator gain was
+   lowered to 1 mV/us per mA (4.2), the threshold is held through phases 1 to
+   3 (4.11), and the gain was raised to 2 mV/us per mA with the hold in place
+   (4.12). The sign-off run on the schematic gives 5.8 % at tt and 7.2 % at
+   ss_hot, but 25.5 % at ff_hot and 39.2 % at ss_cold, where the lost event of
+   4.10 adds to it; the run of 4.12 without that loss gave 26 % at ss_cold. A
+   2-2 cycle that drains the inductor is followed by a cycle that starts from
+   zero and reaches its peak on the phase 1 and 2-1 time-outs, 15 mA below the
+   peak of a cycle that starts from the 40 to 60 mA left by phase 4. The row
+   stays in the pending list with its best figures.
+
+4.15 Missed peak in case1 at ff_hot (open)
+   In cycle 53 of case1 at ff_hot (sign-off run, schematic) 2-1 ran to its
+   time-out and the inductor peak reached 169 mA where the cycles before
+   peaked at 56 mA. The freewheel current that followed wound the integrator
+   down, the peaks fell to 11 mA for 15 cycles, and VOUTA and VOUTB drifted by
+   -11.7 and -30.1 mV over the window. The run saves no pk or vc, so whether
+   the pk event was lost in the co-simulation (4.10) or the comparator did not
+   trip is not found yet. peak_stability_case1 and the two drift rows of
+   case1 stand in the pending list with this reason.

@@ -58,11 +58,10 @@ xgp   p4b    pb     vdda   vdda   sg13_hv_pmos w=2u   l=2u    ng=1  m=1  $ 2 uA 
 * ----------------------------------------------------------------------------
 * Averaging integrator
 * ----------------------------------------------------------------------------
-* Rp and Ri split the gated sense current, so only 3 % of it reaches the
-* virtual ground. That gives vc 1 mV/us for each mA of freewheel error, where
-* the converter loop holds the peak steady in 2-1/2-2 alternation.
+* Rp and Ri split the gated sense current, so only 6 % of it reaches the
+* virtual ground. That gives vc 2 mV/us for each mA of freewheel error.
 xrp   p      rp_ret vss    rppd   w=2u l=92u  b=0                        $ 12 kOhm
-xri   p      sum    vss    rppd   w=1u l=1500u b=0                       $ 390 kOhm
+xri   p      sum    vss    rppd   w=1u l=750u b=0                        $ 195 kOhm
 xcp   p      vss    cap_cmim w=116u l=116u                               $ 20 pF: 0.2 us smoothing
 xrpr  vref   vss    vss    rppd   w=2u l=92u  b=0                        $ 12 kOhm, matched to Rp
 xrtop iref_fw vref  vss    rppd   w=2u l=133u b=0                        $ 17.3 kOhm: 0.44 V clamp level
@@ -76,23 +75,34 @@ xi2   li_out o1     vss    vss    sg13_hv_nmos w=10u  l=1u    ng=1  m=1  $ secon
 xil   li_out pb     vdda   vdda   sg13_hv_pmos w=6u   l=2u    ng=1  m=1  $ 6 uA load
 xrm   o1     om     vss    rppd   w=1u l=60u  b=0                        $ 15.6 kOhm Miller zero
 xcm   om     li_out cap_cmim w=32u l=32u                                 $ 1.5 pF: 2 MHz, 70 deg margin
-xriso li_out vc     vss    rppd   w=1u l=3.6u b=0                        $ 1 kOhm, keeps vc off the break
+xriso li_out vt     vss    rppd   w=1u l=3.6u b=0                        $ 1 kOhm, keeps vt off the break
 xrc   li_in  mc     vss    rppd   w=1u l=46u  b=0                        $ 12 kOhm: clamp loop zero
 xcc   mc     sum    cap_cmim w=141u l=141u                               $ 30 pF integrator
 
 * The reference reaches the amplifier through a copy of the input network, so
 * a step of IREF_FW is integrated like a step of the freewheel current and
 * does not pass straight to vc.
-xrip  vref   plus   vss    rppd   w=1u l=1500u b=0                       $ matched to Ri
+xrip  vref   plus   vss    rppd   w=1u l=750u b=0                        $ matched to Ri
 xrcp  plus   mcp    vss    rppd   w=1u l=46u  b=0                        $ matched to Rc
 xccp  mcp    vss    cap_cmim w=141u l=141u                               $ matched to Cc
+
+* ----------------------------------------------------------------------------
+* Threshold hold
+* ----------------------------------------------------------------------------
+* vc follows the integrator only in phase 4 and in reset, and holds through
+* phases 1 to 3. Both kinds of cycle then meet the same threshold, where the
+* integrator's own ripple would set the peak of a 2-2 cycle, reached early in
+* the cycle, apart from that of a 2-1 cycle, reached late.
+xsh1  vc     p4     vt     vss    sg13_hv_nmos w=2u   l=0.45u ng=1  m=1  $ 10 kOhm: 10 ns into the hold cap
+xsh2  vc     rstb   vt     vss    sg13_hv_nmos w=2u   l=0.45u ng=1  m=1  $ tracks through reset
+xch   vc     vss    cap_cmim w=26u l=26u                                 $ 1 pF: 3 mV of switch charge
 
 * ----------------------------------------------------------------------------
 * Preset
 * ----------------------------------------------------------------------------
 * The switch shorts Rc and Cc together, so the amplifier follows vref and vc
 * starts at V_REF_FW without a drop on Rc. The second switch brings the
-* reference copy of Cc to V_REF_FW, which its 390 kOhm would take 12 us to do.
+* reference copy of Cc to V_REF_FW, which its 195 kOhm would take 6 us to do.
 xpre  li_in  rstb   sum    vss    sg13_hv_nmos w=2u   l=0.45u ng=1  m=1  $ 5 kOhm at vdda gate drive
 xprp  vref   rstb   mcp    vss    sg13_hv_nmos w=2u   l=0.45u ng=1  m=1  $ charges the reference copy of Cc
 xrn   rstb   rst_n  vss    vss    sg13_hv_nmos w=2u   l=0.45u ng=1  m=1  $ rst_n inverter on vdda
@@ -104,7 +114,7 @@ xrp2  rstb   pb     vdda   vdda   sg13_hv_pmos w=1u   l=4u    ng=1  m=1  $ 0.5 u
 * When vc passes the iref_fw level, co falls and xci feeds the virtual ground,
 * so the integrator itself holds vc and does not wind up. xci takes its
 * current from the clamp tail and stays off below the clamp level.
-xca   co     vc     ctail  vdda   sg13_hv_pmos w=10u  l=2u    ng=1  m=1  $ clamp pair
+xca   co     vt     ctail  vdda   sg13_hv_pmos w=10u  l=2u    ng=1  m=1  $ clamp pair
 xcb   cd     iref_fw ctail vdda   sg13_hv_pmos w=10u  l=2u    ng=1  m=1  $ matched to xca
 xcm1  cd     cd     vss    vss    sg13_hv_nmos w=4u   l=4u    ng=1  m=1  $ clamp mirror
 xcm2  co     cd     vss    vss    sg13_hv_nmos w=4u   l=4u    ng=1  m=1  $ matched to xcm1
@@ -134,6 +144,7 @@ xw14  o1     vss    cparasitic c=5f
 xw15  li_out vss    cparasitic c=10f
 xw16  li_in  vss    cparasitic c=10f
 xw17  vc     vss    cparasitic c=10f
+xw21  vt     vss    cparasitic c=10f
 xw18  co     vss    cparasitic c=5f
 xw19  sw3d   vss    cparasitic c=20f
 

@@ -23,6 +23,10 @@ class TrimCode(unittest.TestCase):
         self.assertEqual(converter_runs.trim_code(-5.0), 7)
         self.assertEqual(converter_runs.trim_code(5.0), 0)
 
+    def test_code_out_of_range_is_refused(self):
+        with self.assertRaises(measure.MeasureError):
+            converter_runs.write_trim_include(8, 4)
+
     def test_committed_codes_are_read(self):
         trima, trimb = converter_runs.committed_codes()
         self.assertTrue(0 <= trima <= 7 and 0 <= trimb <= 7)

@@ -223,8 +223,25 @@ class Loop(unittest.TestCase):
         time = np.linspace(0, 40 * PERIOD, 40001)
         volts = 3.0 + 2e-3 * time / time[-1]
         edges = measure.cycle_edges(0.0, 0, 40)
-        self.assertAlmostEqual(measure.drift_mv(time, volts, edges), 2.0 * 38 / 40, places=3)
-        self.assertAlmostEqual(measure.drift_mv(time, volts[::-1], edges), -2.0 * 38 / 40, places=3)
+        self.assertAlmostEqual(measure.drift_mv(time, volts, edges), 2.0, places=3)
+        self.assertAlmostEqual(measure.drift_mv(time, volts[::-1], edges), -2.0, places=3)
+
+    def test_drift_ignores_an_irregular_pattern(self):
+        # Cycle means that jump by 3 mV in an irregular 2-1/2-2 pattern, with
+        # and without a 1.5 mV trend underneath.
+        time = np.linspace(0, 40 * PERIOD, 40001)
+        pattern = np.array([1, 0, 0, 1, 1, 0, 1, 0, 0, 0] * 4, dtype=float) - 0.4
+        cycle = np.minimum((time / PERIOD).astype(int), 39)
+        volts = 1.2 + 3e-3 * pattern[cycle]
+        edges = measure.cycle_edges(0.0, 0, 40)
+        self.assertLess(abs(measure.drift_mv(time, volts, edges)), 0.6)
+        ramp = volts + 1.5e-3 * time / time[-1]
+        self.assertAlmostEqual(measure.drift_mv(time, ramp, edges), 1.5 + measure.drift_mv(time, volts, edges), places=3)
+
+    def test_drift_of_a_short_window_fails(self):
+        time = np.linspace(0, 3 * PERIOD, 3001)
+        with self.assertRaises(measure.MeasureError):
+            measure.drift_mv(time, np.ones_like(time), measure.cycle_edges(0.0, 0, 3))
 
 
 class Boundary(unittest.TestCase):

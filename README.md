@@ -42,7 +42,8 @@ make test    # what CI runs: unit tests, then signoff on each configuration in s
 The project needs these tools on the PATH: `signoff` (the sign-off command,
 which judges every row of the specification), ngspice 45 with d_cosim and
 `vlnggen`, Verilator, Icarus Verilog, Python 3 with NumPy, and the IHP SG13G2
-kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is
+kit under `$PDK_ROOT`. `make` builds the sequencer library for d_cosim from
+source with `vlnggen`. Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
