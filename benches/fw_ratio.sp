@@ -48,8 +48,8 @@ vp4    p4s    0      {voa}
 rp4    p4s    p4     1k
 
 * The bench current rises from zero in a DC sweep, so each point starts from
-* the solution of the one before. Some mismatch samples at ss_cold find no
-* operating point when the 50 mA is applied at once.
+* the solution of the one before. One mismatch sample at ss_cold still finds
+* no operating point, already at zero current; it stands in the pending list.
 .control
 save i(vret)
 dc il 0 50m 2.5m

@@ -1,7 +1,10 @@
 # ============================================================================
 # results_table.py : README results table from a sign-off report
 # ============================================================================
-"""Usage: python3 scripts/results_table.py REPORT_JSON RUN_NAME > doc/results.md"""
+"""Usage: python3 scripts/results_table.py REPORT_JSON RUN_NAME
+
+Prints the Markdown table of the spec rows, which goes into the README.
+"""
 
 import json
 import sys
