@@ -296,3 +296,20 @@ fix.
    the pk event was lost in the co-simulation (4.10) or the comparator did not
    trip is not found yet. peak_stability_case1 and the two drift rows of
    case1 stand in the pending list with this reason.
+
+4.16 No operating point in one fw_ratio sample (open)
+   Mismatch sample 15 of fw_ratio at ss_cold finds no operating point: every
+   node is NaN from the first iteration, gmin and source stepping and the
+   transient fallback all fail, and the same holds at zero bench current. A
+   starting guess (.nodeset) and then a DC sweep of the bench current from
+   zero were tried; the sweep stays, as it gives every other point the
+   previous solution, but the sample still fails. The other 119 samples give
+   -2.9 to +6.3 %. fw_ratio_error stands in the pending list.
+
+4.17 Converter runs cut off by the time limit
+   In a whole sign-off run with the 1 ns step, ten converter runs shared eight
+   cores, and case2 at ss_hot and ff_hot, load_step and the boundary search
+   passed the default 30-minute limit and gave no figures. Each converter
+   bench now sets its own limit, and the boundary search scans three loads
+   over 40 cycles before its three 60-cycle steady runs. The CI run then took
+   52 minutes in all.
