@@ -23,6 +23,9 @@ save v(vouta) v(voutb) v(capa) v(capb) i(vm_il) v(vsup2) i(vm_in) i(vm_la) i(vm_
 +    i(vm_vdda) i(vm_vins) i(vm_voa) i(vm_sa) i(vm_sb)
 +    v(vin) v(lx1) v(lx2) v(xdut.sw3d) v(xdut.xps.sw4d)
 +    v(xdut.g1) v(xdut.xps.g2) v(xdut.g3) v(xdut.xps.g4) v(xdut.xps.g5)
++    v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.p4)
++    v(xdut.pk) v(xdut.a_ok) v(xdut.b_ok) v(xdut.zh) v(xdut.zl) v(xdut.vps) v(xdut.vc)
++    v(xdut.arm_pk) v(xdut.arm_a) v(xdut.arm_b) v(xdut.arm_zh) v(xdut.arm_zl)
 tran $&tran_step $&t_end
 rusage time
 
@@ -35,13 +38,31 @@ let stored = 0.5*4.7u*(v(capa)^2+v(capb)^2) + 0.5*4.7u*il^2
 let ph2 = v(xdut.ph2)
 let ph1 = v(xdut.ph1)
 let ph0 = v(xdut.ph0)
+let en1 = v(xdut.en1)
+let en2 = v(xdut.en2)
+let en3 = v(xdut.en3)
+let en4 = v(xdut.en4)
+let en5 = v(xdut.en5)
+let p4 = v(xdut.p4)
+let pk = v(xdut.pk)
+let a_ok = v(xdut.a_ok)
+let b_ok = v(xdut.b_ok)
+let zh = v(xdut.zh)
+let zl = v(xdut.zl)
+let arm_pk = v(xdut.arm_pk)
+let arm_a = v(xdut.arm_a)
+let arm_b = v(xdut.arm_b)
+let arm_zh = v(xdut.arm_zh)
+let arm_zl = v(xdut.arm_zl)
+let vps = v(xdut.vps)
+let vc = v(xdut.vc)
 let i_vdda = i(vm_vdda)
 let i_vins = i(vm_vins)
 let i_voa = i(vm_voa)
 let i_sensa = i(vm_sa)
 let i_sensb = i(vm_sb)
 let vsup = v(vsup2)
-write converter.raw il vouta voutb pin pouta poutb stored ph2 ph1 ph0 i_vdda i_vins i_voa i_sensa i_sensb vsup
+write converter.raw il vouta voutb pin pouta poutb stored ph2 ph1 ph0 en1 en2 en3 en4 en5 p4 pk a_ok b_ok zh zl arm_pk arm_a arm_b arm_zh arm_zl vps vc i_vdda i_vins i_voa i_sensa i_sensb vsup
 
 * gate oxide of every power device, gate to source, drain and bulk
 * (the elementwise larger of a and b is (a + b + |a - b|)/2)

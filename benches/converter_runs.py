@@ -96,6 +96,7 @@ def run_all(jobs):
 def window(folder, first, last):
     vectors, time, code, start = measure.load_run(folder / "converter.raw")
     figures, edges = measure.steady_figures(vectors, time, code, start, first, last)
+    figures |= measure.run_checks(vectors, time, code, start, folder)
     return vectors, time, code, edges, figures
 
 
@@ -144,6 +145,8 @@ def trim(cycles):
         "boost_untrimmed_pct": error_b,
         "buck_drift_mv": figures["buck_drift_mv"],
         "boost_drift_mv": figures["boost_drift_mv"],
+        "phase_faults": figures["phase_faults"],
+        "cosim_backups": figures["cosim_backups"],
         "code_a": code_a,
         "code_b": code_b,
         "code_a_offset": abs(code_a - committed_a),
@@ -157,18 +160,23 @@ def trim(cycles):
 def boundary(scan_loads, scan_cycles, steady_cycles):
     scan = run_all({f"scan_{load}": converter_parameters(load, 10, scan_cycles) for load in scan_loads})
     shares = []
+    checks = {}
     for load in scan_loads:
         _, _, _, edges, figures = window(scan[f"scan_{load}"], scan_cycles - 20, scan_cycles)
         shares.append(figures["cycles_p22"] / (len(edges) - 1))
+        checks[f"scan_{load:g}ma"] = figures
     load = measure.boundary_load(scan_loads, shares)
     points = {"below": load - 2.0, "at": load, "above": load + 2.0}
     steady = run_all({name: converter_parameters(round(value, 2), 10, steady_cycles) for name, value in points.items()})
-    efficiency = {name: window(folder, steady_cycles - 40, steady_cycles)[4]["efficiency_pct"]
-                  for name, folder in steady.items()}
+    steady_figures = {name: window(folder, steady_cycles - 40, steady_cycles)[4] for name, folder in steady.items()}
+    efficiency = {name: figures["efficiency_pct"] for name, figures in steady_figures.items()}
+    checks |= steady_figures
     figures = {"buck_load_ma": load,
                "efficiency_dip_pts": measure.efficiency_dip_pts(efficiency["below"], efficiency["at"], efficiency["above"])}
     figures |= {f"efficiency_{name}_pct": value for name, value in efficiency.items()}
     figures |= {f"share_p22_{scan_load}ma": share for scan_load, share in zip(scan_loads, shares)}
+    figures["phase_faults"] = sum(run["phase_faults"] for run in checks.values())
+    figures |= {f"cosim_backups_{name}": run["cosim_backups"] for name, run in checks.items()}
     return figures
 
 

@@ -6,7 +6,7 @@ fw_core_settle : freewheel loop start from preset, settling, ripple and clamp
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut   vdda   0      0      sw3d   g3     p4     ib     iref   rst    0      vc
+xdut   vdda   0      voa    sw3d   0      g3     p4     ib     iref   rst    0      vc
 +      ls     ls     li     li     fw_core
 
 * ----------------------------------------------------------------------------
@@ -15,6 +15,7 @@ xdut   vdda   0      0      sw3d   g3     p4     ib     iref   rst    0      vc
 vcell  cell   0      {vdd}
 rcell  cell   vdda   20m
 ccell  vdda   0      10u
+vvoa   voa    0      {voa}
 vob    vob    0      {vob}
 ibias  vdda   ib     10u
 rbias  vdda   ib     10meg

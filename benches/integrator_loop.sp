@@ -6,7 +6,7 @@ integrator_loop : integrator amplifier loop gain in its feedback network
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut   vdda   0      0      sw3d   g3     p4     ib     iref   rst    0      vc
+xdut   vdda   0      voa    sw3d   0      g3     p4     ib     iref   rst    0      vc
 +      ls     ls     li_out li_in  fw_core
 
 * ----------------------------------------------------------------------------
@@ -15,6 +15,7 @@ xdut   vdda   0      0      sw3d   g3     p4     ib     iref   rst    0      vc
 vcell  cell   0      {vdd}
 rcell  cell   vdda   20m
 ccell  vdda   0      10u
+vvoa   voa    0      {voa}
 ibias  vdda   ib     10u
 rbias  vdda   ib     10meg
 iref   vdda   iref   15u
@@ -58,12 +59,21 @@ let ti = -iab/(iab+1)
 let loop = (tv*ti-1)/(tv+ti+2)
 let loop_db = db(loop)
 let loop_ph = 180/pi*ph(loop)
-meas ac gain_crossover_hz when loop_db=0 cross=last
-meas ac phase_at_crossover find loop_ph at=gain_crossover_hz
 meas ac peak_gain_db max loop_db
-let phase_margin_deg = 180+phase_at_crossover
-if phase_margin_deg > 180
-  let phase_margin_deg = phase_margin_deg-360
+
+* A loop gain that never reaches 0 dB has no crossover to take a margin at,
+* as when the amplifier sits at a rail. The margin is then printed as -180
+* degrees, so that the row fails rather than going unmeasured.
+if peak_gain_db < 0
+  let gain_crossover_hz = 0
+  let phase_margin_deg = -180
+else
+  meas ac gain_crossover_hz when loop_db=0 cross=last
+  meas ac phase_at_crossover find loop_ph at=gain_crossover_hz
+  let phase_margin_deg = 180+phase_at_crossover
+  if phase_margin_deg > 180
+    let phase_margin_deg = phase_margin_deg-360
+  end
 end
 let dc_gain_db = loop_db[0]
 print phase_margin_deg gain_crossover_hz dc_gain_db peak_gain_db

@@ -31,7 +31,8 @@ run_scenario() {
 }
 export -f run_scenario
 export out
-printf '%s\n' "${scenarios[@]}" | xargs -P 4 -I{} bash -c 'run_scenario {}'
+# LOGIC_JOBS caps the parallel scenarios on a shared machine
+printf '%s\n' "${scenarios[@]}" | xargs -P "${LOGIC_JOBS:-4}" -I{} bash -c 'run_scenario {}'
 
 failures=0
 unknowns=0

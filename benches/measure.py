@@ -159,6 +159,103 @@ def phase_code(bits):
     return 4 * high.astype(int) + 2 * middle.astype(int) + low.astype(int)
 
 
+# Switch enables and p4 of each phase code, as the sequencer decodes them:
+# (en1, en2, en3, en4, en5, p4). SW2 may be open in phase 4 once zl has set.
+ENABLES = {
+    0: (0, 0, 0, 0, 0, 0),
+    1: (1, 0, 0, 1, 0, 0),
+    2: (1, 0, 1, 0, 0, 0),
+    3: (0, 1, 0, 1, 0, 0),
+    4: (1, 0, 0, 0, 1, 0),
+    5: (0, 1, 1, 0, 0, 1),
+}
+PHASE_LIMITS = {1: 20, 2: 26, 3: 26, 4: 30, 5: 32}    # clock that ends each phase
+LATE_CLOCKS = 2
+GLITCH = 1e-9            # bridge edges settle within this
+
+# Phase codes that each latched event ends. An armed event must end them
+# within the bridges' delay and the step that finds the threshold.
+EVENT_ENDS = {"pk": (1, 2), "a_ok": (1, 3), "b_ok": (4,), "zh": (1, 4), "zl": (3,)}
+EVENT_ARMS = {"pk": "arm_pk", "a_ok": "arm_a", "b_ok": "arm_b", "zh": "arm_zh", "zl": "arm_zl"}
+EVENT_GRACE = 4e-9
+
+
+def logic_levels(lines):
+    """Each bridged logic line as 0 or 1, read at half of the highest level."""
+    level = 0.5 * max(float(np.max(line)) for line in lines)
+    if level <= 0:
+        raise MeasureError("the logic lines never rise")
+    return [(np.asarray(line) > level).astype(int) for line in lines]
+
+
+def runs(time, values):
+    """(value, begin, end) of each stretch of equal values; end is the next change."""
+    values = np.asarray(values)
+    change = np.nonzero(np.diff(values) != 0)[0] + 1
+    starts = np.concatenate(([0], change))
+    ends = np.concatenate((change, [len(values) - 1]))
+    return [(int(values[a]), float(time[a]), float(time[b])) for a, b in zip(starts, ends)]
+
+
+def phase_fault_times(time, code, enables, start, events=None):
+    """Times at which the sequencer's outputs break its own table.
+
+    A fault is a stretch longer than a bridge edge in which the enables
+    (en1..en5, p4) differ from the decode of the phase code, a phase that
+    outlives its time-out by more than two clocks, an idle sequencer after
+    its first cycle, or a code that names no phase. With events (name to
+    a pair of 0/1 lines, the latch and its arm), an armed event that stays
+    in a phase which it ends for longer than EVENT_GRACE is a fault too.
+    """
+    code = np.asarray(code)
+    if any(len(line) != len(code) for line in enables):
+        raise MeasureError("the enables and the phase lines differ in length")
+    faults = []
+
+    for name, (latch, arm) in (events or {}).items():
+        if len(latch) != len(code) or len(arm) != len(code):
+            raise MeasureError(f"the {name} lines and the phase lines differ in length")
+        ignored = np.asarray(latch, dtype=bool) & np.asarray(arm, dtype=bool) & np.isin(code, EVENT_ENDS[name])
+        for value, begin, end in runs(time, ignored.astype(int)):
+            if value and end - begin > EVENT_GRACE and begin >= start - GLITCH:
+                faults.append(begin)
+
+    expected = np.array([ENABLES.get(int(value), (2,) * 6) for value in code])
+    actual = np.column_stack(enables)
+    wrong = np.any(expected != actual, axis=1)
+    sw2_open_in_p4 = (code == 5) & (actual[:, 1] == 0) & np.all(np.delete(expected == actual, 1, axis=1), axis=1)
+    wrong &= ~sw2_open_in_p4
+    for value, begin, end in runs(time, wrong.astype(int)):
+        if value and end - begin > GLITCH:
+            faults.append(begin)
+
+    cycle_start = None
+    for value, begin, end in runs(time, code):
+        if end - begin <= GLITCH:
+            continue
+        if value == 1:
+            cycle_start = begin
+        if begin < start - GLITCH:
+            continue
+        if value not in PHASE_LIMITS or cycle_start is None:
+            faults.append(begin)
+            continue
+        limit = cycle_start + (PHASE_LIMITS[value] + LATE_CLOCKS) * CLOCK
+        if end > limit:
+            faults.append(limit)
+    return sorted(faults)
+
+
+def phase_faults(time, code, enables, start, edges, events=None):
+    """How many cycles between the edges hold a phase fault."""
+    faulty = set()
+    for instant in phase_fault_times(time, code, enables, start, events):
+        index = int(np.searchsorted(edges, instant, side="right")) - 1
+        if 0 <= index < len(edges) - 1:
+            faulty.add(index)
+    return len(faulty)
+
+
 def cycles_with_phase(time, code, edges, name):
     """How many cycles between the edges hold the named phase for any time."""
     wanted = PHASE_CODES[name]
@@ -301,6 +398,43 @@ def controller_ua(vectors, time, begin, end, efficiency):
     return 1e6 * (mean["i_vdda"] + mean["i_vins"] + referred)
 
 
+def glue_record(path):
+    """Counters that the co-simulation glue leaves in its run folder."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the co-simulation record {path}: {error}") from None
+    record = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(cosim_\w+) = (\d+)", line.strip())
+        if not match:
+            raise MeasureError(f"{path} holds an unreadable line: {line!r}")
+        record[match[1]] = int(match[2])
+    if "cosim_backups" not in record:
+        raise MeasureError(f"{path} gives no cosim_backups")
+    return record
+
+
+def run_checks(vectors, time, code, start, folder):
+    """Phase faults over every complete cycle of the run, and the glue's backups.
+
+    The latched events and their arms count too, so that an event which the
+    sequencer never took shows as a fault.
+    """
+    names = ["en1", "en2", "en3", "en4", "en5", "p4"]
+    names += [name for event in EVENT_ENDS for name in (event, EVENT_ARMS[event])]
+    levels = dict(zip(names, logic_levels([need(vectors, name) for name in names])))
+    enables = [levels[name] for name in names[:6]]
+    events = {event: (levels[event], levels[EVENT_ARMS[event]]) for event in EVENT_ENDS}
+    complete = int((time[-1] - start) // PERIOD)
+    if complete < 1:
+        raise MeasureError("the run holds no complete cycle")
+    faults = phase_faults(time, code, enables, start, cycle_edges(start, 0, complete), events)
+    record = glue_record(os.path.join(folder, "cosim_glue.txt"))
+    return {"phase_faults": faults, "cosim_backups": record["cosim_backups"]}
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -319,6 +453,7 @@ def main(argv=None):
     raw = options.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "converter.raw")
     vectors, time, code, start = load_run(raw)
     figures, edges = steady_figures(vectors, time, code, start, options.first, options.last)
+    figures |= run_checks(vectors, time, code, start, os.path.dirname(os.path.abspath(raw)))
 
     if options.kind == "balanced":
         figures["worst_error_pct"] = max(figures["buck_error_pct"], figures["boost_error_pct"])

@@ -222,32 +222,59 @@ fix.
    edges, which made the dead times 2.4 to 5.1 ns at tt, and a NAND now lets
    turn-off bypass the delay.
 
-4.10 Lost sequencer events in the co-simulation (open)
+4.10 Lost sequencer events in the co-simulation
    At ss_cold a b_ok that had latched 156 ns before the phase 3 time-out
-   never ended phase 3, the inductor current ran to -2 mA and the next two
-   cycles lost their freewheel current, which read as a 138 % overshoot of the
-   current loop. In a later case2 run at ss_cold the phase 3 time-out was lost
-   in the same way; the phase lines then read idle for 73 ns, the inductor
-   current ran to -143 mA and VOUTB fell by 150 mV. The Verilated sequencer
-   had taken each event, but the new outputs never reached the circuit; the
-   glue that ngspice ships reports an output only when it differs from the
-   last value that it reported, so a value lost once is never sent again.
-   Four changes were tried in short runs and taken out:
+   never ended phase 3, and in a later case2 run at ss_cold the phase 3
+   time-out was lost in the same way (inductor current to -143 mA, VOUTB
+   150 mV low). Four changes to the glue, the logic delay and the largest
+   step were tried then and taken out (glue that reports every output after
+   every evaluation or after each rising clock edge, logic delays of 1.5 and
+   2 ns, a 2 ns largest step); each lost an event of another kind.
 
-   - glue that reports every output after every evaluation: a cut step at
-     every input event, and more lost events than before;
-   - glue that reports every output after each rising clock edge: in the
-     whole-circuit runs at tt and ff_hot a pk was lost instead, 2-1 ran to its
-     time-out and the inductor peak reached 163 mA;
-   - a logic delay of 2 ns, and one of 1.5 ns, above the 1 ns largest step, so
-     that d_cosim never cuts a step: with 1.5 ns, case1 at tt lost its peak
-     regulation within 10 cycles (peaks of 8 mA, then rising past 100 mA);
-   - a largest step of 2 ns in place of 1 ns: balanced at tt read a loop
-     overshoot of 7,400 %.
+   A trace of every input, step and output call of the glue, in short runs
+   of case1 at ff_hot (16 cycles, schematic) and in the full run of 4.15,
+   shows three ways in which d_cosim loses an event:
 
-   The stock glue, a 0.5 ns logic delay and 1 ns steps stay. The loss is
-   open: the rows that it decides stand in the pending list with this
-   reason, and each such run is named there.
+   - ngspice rejects a step after d_cosim has run it, and XSPICE takes back
+     the output events posted in that step and restores its own record of
+     the old values. The glue that ngspice ships still holds the new values
+     and never reports them again. In the 16-cycle trace these steps fell on
+     the clock edges that raise arm_zh and arm_pk in phase 1, and the
+     project's glue counted 39 to 43 of them in 100-cycle runs without the
+     input markers below (case1 at ff_hot, case2 at ss_cold, schematic).
+   - When two inputs of one step both change outputs within d_cosim's delay
+     of the step's end, the second report marks the first one's ports as
+     unchanged, so the first change is never scheduled.
+   - An input that arrives inside a step is taken at the step's end. When an
+     earlier input of the same step changes an output, d_cosim cuts the step
+     and drops the later inputs, while its own record of those inputs
+     already holds their new values, so ngspice never delivers them again.
+     This is the missed peak of 4.15.
+
+   The glue is now the project's own (rtl/cosim_glue.cpp, built by the
+   Makefile with Verilator). It reports every output again once time reaches
+   a report that a rejected step took back, and after a step without input
+   or output it hands back the time of the last input as the co-simulation
+   time, so that d_cosim refuses no input that ngspice finds after a rejected
+   step. Each input that can change an output (the rising clock edge, through
+   a divide-by-two flop, reset and the five events) also drives a bridge that
+   marks an analog breakpoint at its event, so every step ends at its first
+   such input and d_cosim takes one input time a step. d_cosim's own delay is
+   10 ps and the logic's 0.5 ns sits in the input bridges.
+
+   The glue's regression deck (tests/cases/cosim_backup.sp, run by the unit
+   tests) places a second co-simulation on a clock of its own ahead of the
+   sequencer, whose output changes cut steps that the sequencer has already
+   run. Over three clocks of 47.3, 53.9 and 61.7 MHz and 20 us each, the
+   stock glue loses outputs in 3, 4 and 0 cycles, and the project's glue in
+   none, after 249 to 323 rejected steps. In the converter runs with the
+   input markers no step was taken back at all (cosim_backups of case1 at
+   ff_hot and case2 at ff_hot and ss_cold, schematic). measure.py counts
+   phase_faults, every cycle whose enables break the phase table, whose
+   phase outlives its time-out by more than two clocks, whose sequencer is
+   idle after reset, or in which an armed event stays for more than 4 ns in a
+   phase that it ends. Project rows hold it at 0 for balanced, case1 and
+   case2 at every corner.
 
 4.11 Peak threshold moved within the cycle
    At 20/2 mA the peak of a 2-2 cycle, reached early in the cycle, and that of
@@ -287,24 +314,38 @@ fix.
    peak of a cycle that starts from the 40 to 60 mA left by phase 4. The row
    stays in the pending list with its best figures.
 
-4.15 Missed peak in case1 at ff_hot (open)
-   In cycle 53 of case1 at ff_hot (sign-off run, schematic) 2-1 ran to its
-   time-out and the inductor peak reached 169 mA where the cycles before
-   peaked at 56 mA. The freewheel current that followed wound the integrator
-   down, the peaks fell to 11 mA for 15 cycles, and VOUTA and VOUTB drifted by
-   -11.7 and -30.1 mV over the window. The run saves no pk or vc, so whether
-   the pk event was lost in the co-simulation (4.10) or the comparator did not
-   trip is not found yet. peak_stability_case1 and the two drift rows of
-   case1 stand in the pending list with this reason.
+4.15 Missed peak in case1 at ff_hot
+   In cycle 53 of case1 at ff_hot 2-1 ran to its time-out and the inductor
+   peak reached 169 mA where the cycles before peaked at 56 mA; the freewheel
+   current that followed wound the integrator down and both outputs drifted
+   (-11.7 and -30.1 mV). The same run, repeated with pk, vps, vc and the
+   arms saved (schematic, stock glue, identical figures), shows that the
+   sensor tracked and the comparator tripped: at clock 9 of cycle 53 vps
+   reached 0.199 V against vc = 0.182 V at 57 mA, pk latched high with
+   arm_pk high, and stayed high for 282 ns while the phase lines held 2-1. A
+   third repeat with a tracing copy of the stock glue shows no pk input call
+   after the latch set. A clock edge that changed an output came earlier in
+   the same step, d_cosim cut the step at that edge (the next step ends
+   0.17 ns after it, a third of the 0.5 ns delay) and dropped pk for good
+   (4.10). The
+   input markers of 4.10 end the step at each such input; case1 at ff_hot
+   then gives a peak step of 0.48 % and drifts within 0.01 mV (schematic).
 
-4.16 No operating point in one fw_ratio sample (open)
-   Mismatch sample 15 of fw_ratio at ss_cold finds no operating point: every
-   node is NaN from the first iteration, gmin and source stepping and the
-   transient fallback all fail, and the same holds at zero bench current. A
-   starting guess (.nodeset) and then a DC sweep of the bench current from
-   zero were tried; the sweep stays, as it gives every other point the
-   previous solution, but the sample still fails. The other 119 samples give
-   -2.9 to +6.3 %. fw_ratio_error stands in the pending list.
+4.16 No operating point in one fw_ratio sample
+   Mismatch sample 15 of fw_ratio at ss_cold found no operating point, and a
+   starting guess and a DC sweep of the bench current did not help. With the
+   sample repeated, `show all` after the sweep to 12.5 mA holds no non-finite
+   value in any device, so the kit's mismatch model is not at fault; the NaN
+   appears only in the failed solve at 15 mA. A sweep in 0.1 mA steps of the
+   same sample shows the cause. Cc blocks DC, so the integrator has no DC
+   feedback: below 13.8 mA the clamp loop holds vc at 0.48 V, and between
+   13.8 and 13.9 mA the DC solution jumps to the amplifier's lower rail, a
+   fold that a 2.5 mA step cannot cross. The bench drew mismatch for the
+   whole power stage as well. fw_ratio now drives SW3 and K3 as kit devices,
+   so that it lists fw_core alone, holds the integrator in preset (a follower
+   at V_REF_FW with no fold), and adds Ri's current to the sensed current.
+   Every one of the 120 runs gives a figure, on the schematic and on the
+   extracted core, in both configurations.
 
 4.17 Converter runs cut off by the time limit
    In a whole sign-off run with the 1 ns step, ten converter runs shared eight
@@ -313,3 +354,224 @@ fix.
    bench now sets its own limit, and the boundary search scans three loads
    over 40 cycles before its three 60-cycle steady runs. The CI run then took
    52 minutes in all.
+
+4.18 Threshold hold starved near the clamp level
+   The hold switch xsh1 was one NMOS gated by p4 at the VOA level. fw_hold
+   (a DC sweep of vc with p4 high) gives 261 kOhm at vc = 0.44 V and
+   1.31 MOhm at 0.48 V at ss_cold on that schematic (21 and 45 kOhm at tt),
+   so a vc near the clamp was barely passed. p4 now passes a level shifter
+   inside fw_core (a cross-coupled PMOS latch on VDDA with its input inverter
+   on VOA, new pin voa), and the hold is a transmission gate on the shifted
+   p4h and p4hb: at most 3.1 kOhm over 0.1 to 0.48 V at ss_cold and 4.8 kOhm
+   at ss_hot. The steering switches xga and xgb now run from the shifter's
+   CMOS buffers, where xga stayed on about 20 ns after phase 4 from the old
+   2 uA pull-up.
+
+4.19 Sense input switches on the shifted p4
+   With the sense amplifier's input switches (xswp, xsw2p) also moved to the
+   shifted p4, the shifter's 1 to 1.5 ns delay made them open level with g3
+   instead of ahead of it, and the 1.8 V gate swing put 18 mV of charge on
+   the held pair gates. Every phase 4 then started with the replica
+   overdriven, and fw_core_settle at tt settled at a freewheel average of
+   12.97 mA (11.83 mA at ff_hot). The two switches are back on p4 itself,
+   which opens them ahead of g3, and the average is 15.03 mA.
+
+4.20 Extracted core three times slower
+   Magic writes every drawn finger as a device of its own, 166 MOS lines
+   against the schematic's 72 devices, and fw_core_settle took 15 min of CPU
+   at tt on that netlist against 4.7 min on the schematic. layout/fw_core_merge.py
+   writes the netlist that every bench simulates from Magic's, with the
+   fingers of each device (same gate, body, length, finger width and
+   source-drain nets) merged into one device and the shorted dummies left
+   out, 51 devices in all. signoff checks it as the cell's extracted netlist
+   against the schematic and Magic's capacitance. A merged device takes one
+   mismatch draw for its whole area, which has the sigma of independent
+   draws per finger under the kit's area scaling; fw_ratio gives -4.78 to
+   +5.77 % on it against -3.83 to +5.26 % on Magic's own netlist.
+
+4.21 Integrator loop of the planted fault gave no figure
+   With the integrator's input pair swapped the amplifier sits at a rail and
+   the loop gain peaks at -43.9 dB, so integrator_loop found no crossover
+   and printed nothing, which the sign-off counts as an error and not as a
+   caught fault. The bench now prints a margin of -180 degrees when the loop
+   gain never reaches 0 dB, which the row fails.
+
+4.22 Largest step of 2 ns
+   With the input markers of 4.10 in place, a largest step of 2 ns cut the
+   timepoints of a converter run by a fifth, but balanced at tt read a loop
+   overshoot of 25.0 % against 7.6 % at 1 ns (schematic), and case2 at
+   ss_cold took 39 steps back where the 1 ns run took none. The 1 ns step
+   stays.
+
+4.23 Offset of the first zero-current detector
+   30-seed DC sweeps of the landed detector gave trip sigmas of 4.3 mV (zh)
+   and 7.1 mV (zl), more than its input pairs alone explain, because the
+   loads that headroom puts in weak inversion add their whole threshold
+   mismatch. Each side is now a common-gate pair of 400 um2 devices (PMOS for
+   zh, its sources at lx1 and VIN; NMOS for zl) into long-channel sinks, with
+   the trip set by a reference leg's current through an rppd: about 1.0 mV
+   and 1.5 mV with sigmas of 0.3 and 0.36 mV. The detector draws 46 uA at tt
+   (zcd_timing), inside its 60 uA budget.
+
+4.24 First common-gate detector too slow
+   The first common-gate cut took 24 ns at 5 mV overdrive and 50 to 150 ns
+   after a large step, because its output swung 0.6 V and more on a current
+   difference of 0.4 uA. Clamps that hold the output within about 0.3 V of
+   the gain stage's switching point bring it to 9 to 10 ns (12 ns at
+   ss_hot).
+
+4.25 Detector blind after an lx1 edge
+   When lx1 fell, the large pair device turned off, and when lx1 rose its
+   channel charge came from the gate node, which needed 25 to 50 ns to
+   settle, so 2 mA of reverse current after a phase entry was caught 15 to
+   65 ns after arming. A pass device switched by an inverter on lx1 and a
+   keep-alive current now hold the pair at 6 of its 8 uA while lx1 is low,
+   and the gate node's decoupling cap, which tripled its settling, is gone:
+   0.7 to 9 ns.
+
+4.26 Peak sensor amplifier
+   The specification describes a five-transistor OTA for the replica sensors.
+   The peak sensor's inputs (lx1 and the SW1 replica's drain) sit at VIN, and
+   no five-transistor OTA of the hv devices works there from a VIN supply. An
+   NMOS pair with its gates at VIN has its sources one Vgs below VIN and its
+   drains one PMOS diode drop below VIN, so its drain headroom is
+   Vgs(n) - Vsg(p) - Vdsat(n). An operating point at 10 uA a device (hv NMOS
+   40u/2u with its bulk at ground, hv PMOS diode loads) gives the figures
+   below, in V.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Vgs n
+        - Vdsat n
+        - Vsg p, 40u/2u
+        - Vsg p, 200u/1u
+        - Headroom, 40u/2u load
+        - Headroom, 200u/1u load
+      * - tt, 1.8 V
+        - 0.902
+        - 0.142
+        - 0.821
+        - 0.637
+        - -0.061
+        - 0.123
+      * - ss_cold, 1.6 V
+        - 0.929
+        - 0.128
+        - 0.913
+        - 0.746
+        - -0.112
+        - 0.055
+      * - ss_hot, 1.6 V
+        - 0.874
+        - 0.163
+        - 0.820
+        - 0.610
+        - -0.108
+        - 0.101
+      * - ff_hot, 2.0 V
+        - 0.862
+        - 0.161
+        - 0.713
+        - 0.507
+        - -0.011
+        - 0.195
+
+   With a load of moderate size the pair is in triode at every corner, and
+   only a load deep in weak inversion leaves room (55 mV at ss_cold), at the
+   cost of its whole threshold mismatch in the offset (4.23 shows what that
+   costs). The amplifier's output would also have to drive the cascode gate
+   to about 0.9 V below VIN at 110 mA, below the pair's own sources. A PMOS
+   pair cannot take an input at VIN at all, because its tail would sit above
+   VDDA. The common-gate stage takes its inputs at the sources of two PMOS
+   devices near VIN, with their gates about 0.9 V lower, and leaves the rest
+   of the supply to its sinks, with the offset of a PMOS pair of the same
+   area (80 um2 devices, 0.7 mV).
+
+5 Findings of the review of the first circuit
+---------------------------------------------
+
+The landed first circuit was reviewed by reading its netlists, sequencer,
+benches and measurement code, with two short block runs and the d_cosim code
+model of ngspice. Each finding below gives the failing case, its severity,
+the fix that the design now carries, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Sequencer outputs and inputs were lost in the co-simulation: an output
+       posted in a step that ngspice took back, two output changes in one
+       step, and an input dropped after an earlier output change in the same
+       step (the missed pk of 4.15).
+     - high
+     - The project's own glue reports every output again after a step taken
+       back; each input that can change an output marks an analog
+       breakpoint; d_cosim's delay is 10 ps and the logic's 0.5 ns sits in
+       the input bridges (4.10).
+     - phase_faults rows of balanced, case1 and case2 at every corner; the
+       glue's regression deck in the unit tests
+   * - D2
+     - Peak step at 20/2 mA: a cycle that restarts from zero after a drained
+       2-2 peaks on the phase 1 and 2-1 time-outs, and the held threshold
+       moves with the alternating freewheel current.
+     - high
+     - None yet. Three attempts are recorded (4.2, 4.11, 4.12, 4.14); the
+       control-law work belongs with the model.
+     - peak_stability_case2, pending with its figures
+   * - D3
+     - The threshold hold, one NMOS on the VOA-level p4, passed vc near the
+       clamp through 261 kOhm at 0.44 V and 1.31 MOhm at 0.48 V (ss_cold).
+     - high
+     - p4 level shifter in fw_core and a transmission-gate hold (4.18).
+     - fw_hold at every corner
+   * - D4
+     - fw_core was not drawable: caps above the 5,625 um2 MIM.g limit, single
+       pair instances without dummies, rppd written with b = 0, Cc's bottom
+       plate on the virtual ground and its copy's on vss, no Kelvin pins.
+     - high
+     - Cc, its copy and Cp in units under the limit with both Cc bottom
+       plates on the Rc side, ABBA units with dummies, every rppd as its
+       drawn bent units, Kelvin pins sw3d and sw3s; drawn by layout/fw_core.py.
+     - drc, lvs and pex of signoff/fw_core.toml; fw_ratio on the extracted
+       core
+   * - D5
+     - The zero-current detectors' trips spread with a sigma of 4.3 mV (zh)
+       and 7.1 mV (zl) against built-in trips of 1.7 and 1.6 mV, so zh could
+       trip on reverse current or end a phase 1 that restarts from zero
+       (3.4 mA, 2.0 mV at ss_cold, 40 ns after SW1 turns on).
+     - medium
+     - Common-gate pairs of 400 um2 devices with long-channel sinks, trips of
+       about 1.0 mV (zh) and 1.5 mV (zl) with sigmas of 0.3 and 0.36 mV
+       (4.23 to 4.25).
+     - zcd_trip rows zh_trip_current, zh_arming_margin, zh_restart_margin and
+       zl_trip_current, 30 samples at every corner
+   * - D6
+     - The zh3, zl22 and zl4 arms followed the phase register, five to six
+       clocks after an event-driven entry, so a phase 3 entered below about
+       23 mA at 1.6 V reversed before zh could act.
+     - medium
+     - Blanking counted from the live phase: an arm rises three clocks after
+       a clocked entry and three to four after an event; a zl that ended 2-2
+       keeps SW2 open into phase 4.
+     - logic bench directed cases (four failures on the old sequencer, none
+       on the new) and its live-phase blanking monitor; oxide rows
+   * - D7
+     - fw_ratio sample 15 at ss_cold found no operating point: the free
+       integrator's DC solution folds from the clamp to its rail near 14 mA.
+     - medium
+     - The bench drives SW3 and K3 itself and holds the integrator in preset
+       (4.16); no device value was non-finite, so no kit fault.
+     - fw_ratio, 120 figures in both configurations
+   * - D8
+     - xga stayed on about 20 ns after phase 4, pulled up by 2 uA.
+     - low
+     - xga and xgb on the level shifter's CMOS buffers (4.18).
+     - fw_core_settle at every corner

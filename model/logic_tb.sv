@@ -131,8 +131,10 @@ module logic_tb;
   // A 2-2 phase counts once it has lasted three clocks: one that the phase-1
   // time-out cuts off within two clocks never reaches the phase register.
   logic [2:0] previous_phase = 3'd0;
-  realtime    p22_since = 0.0;
+  realtime    p22_since = 0.0, phase_since = 0.0, phase_before = 0.0;
   always @(phase) begin
+    phase_before = phase_since;
+    phase_since = $realtime;
     if (phase == P22) p22_since = $realtime;
     if (previous_phase == P22 && $realtime - p22_since >= 3 * 15.625) cycle_p22 = 1'b1;
     // within a cycle the phases only move forward
@@ -154,20 +156,26 @@ module logic_tb;
     return (^{en1, en2, en3, en4, en5, p4, arm_pk, arm_a, arm_b, arm_zh, arm_zl, ramp_a, ramp_b, phase}) === 1'bx;
   endfunction
 
+  // A zero-current detector is armed three clocks after the live phase last
+  // moved at the earliest, as LX1 still sits at the old rail before that. A
+  // move in the same time step is the armed event acting, and is skipped.
+  realtime armed_since;
+  always @(posedge arm_zh or posedge arm_zl) begin
+    #0;
+    armed_since = (phase_since == $realtime) ? phase_before : phase_since;
+    if (rst_n && u_seq.running && $realtime - armed_since < 3 * 15.625 - 0.01)
+      fail($sformatf("zero-current detector armed %0.1f ns after the phase change",
+                     $realtime - armed_since));
+  end
+
   // time-outs, blanking and unknown outputs, sampled late in each clock
-  logic [2:0] registered_before;
-  integer     since_entry = 0;
   always @(posedge clk) begin
-    registered_before = u_seq.phase_q;
     #7.0;
-    if (u_seq.phase_q != registered_before) since_entry = 0;
-    else if (since_entry < 10) since_entry++;
     if (rst_n && u_seq.running) begin
       if (u_seq.count >= 20 && phase == P1) fail("phase 1 past clock 20");
       if (u_seq.count >= 26 && (phase == P21 || phase == P22)) fail("phase 2 past clock 26");
       if (u_seq.count >= 30 && phase == P3) fail("phase 3 past clock 30");
       if (u_seq.phase_q == P1 && u_seq.count < 4 && arm_pk) fail("pk armed inside its blanking");
-      if ((arm_zh || arm_zl) && since_entry < 2) fail("zero-current event armed inside its blanking");
     end
     if (reset_applied && unknown_outputs()) begin
       unknowns++;
@@ -186,6 +194,8 @@ module logic_tb;
     end while (u_seq.count != count_value[4:0]);
     #0.9;
   endtask
+
+  realtime entered;
 
   task automatic directed_cases();
     // reset held every switch open
@@ -274,6 +284,62 @@ module logic_tb;
     if (phase != P3) fail("phase 2 time-out did not give 3");
     wait_clock(30);
     if (phase != P4) fail("phase 3 time-out did not give 4");
+
+    // After an entry that an event makes between two clocks, each detector
+    // acts within four clocks and not before three. The register follows the
+    // event two to three clocks later, so blanking counted from the register
+    // leaves the detector blind for five to six.
+    wait_clock(31);
+    wait_clock(6);
+    #6;
+    d_pk = 1;
+    entered = $realtime;
+    #0.1;
+    d_pk = 0;
+    if (phase != P22) fail("pk mid-clock did not give 2-2");
+    d_zl = 1;
+    #(entered + 3 * 15.625 - 1.0 - $realtime);
+    if (phase != P22) fail("zl acted within three clocks of an event entry into 2-2");
+    #(entered + 4 * 15.625 + 1.0 - $realtime);
+    if (phase != P4) fail("zl in 2-2 not acted on within four clocks of the entry");
+    d_zl = 0;
+
+    // a 2-2 cycle was just run, so pk gives phase 3 straight from phase 1
+    wait_clock(31);
+    wait_clock(6);
+    #6;
+    d_pk = 1;
+    entered = $realtime;
+    #0.1;
+    d_pk = 0;
+    if (phase != P3) fail("pk mid-clock after a 2-2 cycle did not give phase 3");
+    #(entered + 2.8 * 15.625 - $realtime);
+    d_zh = 1;
+    #(entered + 3 * 15.625 - 1.0 - $realtime);
+    if (phase != P3) fail("zh acted within three clocks of an event entry into phase 3");
+    #(entered + 4 * 15.625 + 1.0 - $realtime);
+    if (phase != P4) fail("zh in phase 3 not acted on within four clocks of the entry");
+    d_zh = 0;
+
+    // b_ok mid-clock gives phase 4, and zl then opens SW2
+    wait_clock(31);
+    wait_clock(2);
+    d_a = 1;
+    wait_clock(8);
+    #6;
+    d_pk = 1;
+    wait_clock(14);
+    #6;
+    d_b = 1;
+    entered = $realtime;
+    #0.1;
+    if (phase != P4) fail("b_ok mid-clock did not give phase 4");
+    d_zl = 1;
+    #(entered + 3 * 15.625 - 1.0 - $realtime);
+    if (!en2) fail("zl opened SW2 within three clocks of an event entry into phase 4");
+    #(entered + 4 * 15.625 + 1.0 - $realtime);
+    if (en2) fail("zl in phase 4 did not open SW2 within four clocks of the entry");
+    {d_a, d_pk, d_b, d_zl} = 4'b0000;
   endtask
 
   // --------------------------------------------------------------------------

@@ -10,7 +10,7 @@
 xps   vin vdrv vdda pgnd voutb lx1 lx2 vouta voa en1 en2 en3 en4 en5 g1 g3 sw3d
 +     power_stage
 xpsn  vdda vss vins lx1 g1 ib_ps vps lp lp peak_sensor
-xfw   vdda vss pgnd sw3d g3 p4 ib_fw iref_fw rst_n vss vc ls ls li li fw_core
+xfw   vdda vss voa sw3d pgnd g3 p4 ib_fw iref_fw rst_n vss vc ls ls li li fw_core
 
 * ----------------------------------------------------------------------------
 * Comparators and dividers
@@ -28,7 +28,8 @@ xb    vdda vss ibias ib_ps ib_fw ib_pc ib_oa ib_ob ib_zcd bias
 * ----------------------------------------------------------------------------
 * The logic runs in Verilator through d_cosim. Its inputs are read at half of
 * VOA and its outputs leave at the VOA level through the bridges, which stand
-* for the standard cells' input and output stages.
+* for the standard cells' input and output stages. The logic's 0.5 ns sits in
+* the input bridges, and d_cosim adds only 10 ps.
 aevents [rst_n pk a_ok b_ok zh zl] [d_rst_n d_pk d_a_ok d_b_ok d_zh d_zl] logic_in
 aseq    [clk d_rst_n d_pk d_a_ok d_b_ok d_zh d_zl]
 +       [d_en1 d_en2 d_en3 d_en4 d_en5 d_p4 d_arm_pk d_arm_a d_arm_b d_arm_zh d_arm_zl
@@ -38,8 +39,29 @@ aoutputs [d_en1 d_en2 d_en3 d_en4 d_en5 d_p4 d_arm_pk d_arm_a d_arm_b d_arm_zh d
 +        [en1 en2 en3 en4 en5 p4 arm_pk arm_a arm_b arm_zh arm_zl ramp_a ramp_b ph2 ph1 ph0]
 +        logic_out
 
-.model logic_in        adc_bridge(in_low={voa/2} in_high={voa/2} rise_delay=0.2n fall_delay=0.2n)
-.model sequencer_logic d_cosim(simulation="$ROOT/build/cosim/sequencer.so" delay=0.5n)
+* d_cosim takes an input that arrives inside an analog step at the step's
+* end, and when an earlier input of the same step changes an output it cuts
+* the step and drops the later inputs for good. Each input that can change
+* an output therefore also drives a bridge that only marks an analog
+* breakpoint at its event, so that the step ends there. The logic acts on the
+* rising clock edge alone, so a divider that toggles on it stands for the
+* clock. The ramps of 1 s put the bridges' own end-of-ramp breakpoints past
+* the end of any run.
+aedges  clk_halfb clk NULL NULL clk_half clk_halfb rising_edges
+amarks  [clk_half d_rst_n d_pk d_a_ok d_b_ok d_zh d_zl]
++       [mark_clk mark_rst_n mark_pk mark_a_ok mark_b_ok mark_zh mark_zl] event_mark
+rmark1  mark_clk   vss 1meg
+rmark2  mark_rst_n vss 1meg
+rmark3  mark_pk    vss 1meg
+rmark4  mark_a_ok  vss 1meg
+rmark5  mark_b_ok  vss 1meg
+rmark6  mark_zh    vss 1meg
+rmark7  mark_zl    vss 1meg
+
+.model logic_in        adc_bridge(in_low={voa/2} in_high={voa/2} rise_delay=0.7n fall_delay=0.7n)
+.model sequencer_logic d_cosim(simulation="$ROOT/build/cosim/sequencer.so" delay=10p)
 .model logic_out       dac_bridge(out_low=0 out_high={voa} t_rise=0.3n t_fall=0.3n)
+.model rising_edges    d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0)
+.model event_mark      dac_bridge(out_low=0 out_high=1 t_rise=1 t_fall=1)
 
 .ends tandem

@@ -6,44 +6,95 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-* ibias termination, 2 uA a finger
-xb0   ibias ibias vss   vss   sg13_hv_nmos w=10u  l=1u    ng=5  m=1
+* ibias termination, 0.87 V at ss, -20 C, inside the bias block's compliance
+xb0   ibias ibias vss   vss   sg13_hv_nmos w=10u  l=2u    ng=2  m=1
+* 2 uA PMOS reference
+xb1   pb    ibias vss   vss   sg13_hv_nmos w=2u   l=2u    ng=1  m=1
+xb2   pb    pb    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1  m=1
+* long-channel NMOS reference for the high-side sinks, also the low-side
+* cascode and pass gates
+xb3   nbs   pb    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1  m=1
+xb4   nbs   nbs   vss   vss   sg13_hv_nmos w=4u   l=16u   ng=1  m=1  $ quarter of xhs1
+* long-channel PMOS reference for the low-side sources
+xb5   pbs   ibias vss   vss   sg13_hv_nmos w=2u   l=2u    ng=1  m=1
+xb6   pbs   pbs   vdda  vdda  sg13_hv_pmos w=6u   l=10u   ng=1  m=1  $ quarter of xls1
+* high-side cascode gates, about vin - 1.2 V
+xb7   gch   ibias vss   vss   sg13_hv_nmos w=1u   l=2u    ng=1  m=1
+xb8   gch   gch   vin   vin   sg13_hv_pmos w=1u   l=4u    ng=1  m=1
+* Clamp level: one gain-stage threshold from the wide diode xb13 plus one
+* follower drop, so the clamps hold the outputs 0.1 to 0.2 V below the point
+* where xh4 and xl4 switch.
+xb11  glo   pb    vdda  vdda  sg13_hv_pmos w=1u   l=2u    ng=1  m=1
+xb12  glo   glo   gm1   vss   sg13_hv_nmos w=2u   l=0.5u  ng=1  m=1
+xb13  gm1   gm1   vss   vss   sg13_hv_nmos w=6u   l=0.5u  ng=1  m=1
+
+* gbh is left without a decoupling cap. With 1.5 pF on it, zh caught 2 mA of
+* reverse current three times later after a phase entry.
+xcd2  gch   vin   cap_cmim w=26u l=26u
+xcd3  gl    vss   cap_cmim w=32u l=32u
+xcd4  nbs   vss   cap_cmim w=26u l=26u
 
 * ----------------------------------------------------------------------------
-* High side: trips when lx1 comes within about 1.7 mV of vin
+* High side: common-gate pair, trips when lx1 rises within about 1 mV of vin
 * ----------------------------------------------------------------------------
-* 14 uA tail: 9 ns at 5 mV overdrive
-xht   th    ibias vss   vss   sg13_hv_nmos w=14u  l=1u    ng=7  m=1
-* input pair at the top of the supply
-xha   dh1   vin   sh1   vss   sg13_hv_nmos w=16u  l=0.5u  ng=4  m=1
-xhb   dh2   lx1   th    vss   sg13_hv_nmos w=16u  l=0.5u  ng=4  m=1
-* Built-in trip: half the tail through this resistor, about 1.7 mV. An IR
-* trip is flat over temperature, where a width ratio would be PTAT.
-xhr   sh1   th    vss   rppd w=2u l=1.09u b=0
-* Wide PMOS loads keep the pair 90 mV out of triode at 1.6 V, ss, -20 C.
-xh1   dh1   dh1   vdda  vdda  sg13_hv_pmos w=14u  l=0.5u  ng=14 m=1
-xh2   dh2   dh1   vdda  vdda  sg13_hv_pmos w=14u  l=0.5u  ng=14 m=1
-* gain stage, 2 uA
-xh4   seth  dh2   vdda  vdda  sg13_hv_pmos w=4u   l=0.5u  ng=4  m=1
-xh5   seth  ibias vss   vss   sg13_hv_nmos w=2u   l=1u    ng=1  m=1
+* Pass devices, matched. xhpb follows lx1 through the inverter and opens
+* while lx1 is low, and xhqa, xhqb then keep 6 of the 8 uA in the pair. The
+* big devices so never lose their channel charge, which would otherwise be
+* drawn from gbh and blind the detector for tens of ns after each entry.
+xhpa  sa    vss   vin   vin   sg13_hv_pmos w=40u  l=0.5u  ng=4  m=1
+xhpb  sb    gpb   lx1   vin   sg13_hv_pmos w=40u  l=0.5u  ng=4  m=1
+xhia  gpb   lx1   vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  m=1
+xhib  gpb   lx1   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1  m=1
+xhqa  sa    pb    vdda  vdda  sg13_hv_pmos w=12u  l=2u    ng=1  m=1
+xhqb  sb    pb    vdda  vdda  sg13_hv_pmos w=12u  l=2u    ng=1  m=1
+* Built-in trip: the reference leg's full 8 uA through xhr. An IR trip stays
+* flat over temperature.
+xhr   sa    sr    vss   rppd  w=4u  l=1.3u  b=0
+* 400 um2 each for a 0.3 mV offset sigma, W/L 100 for gm/Id near 17 at 8 uA
+xha   ha    gbh   sr    vin   sg13_hv_pmos w=200u l=2u    ng=20 m=1
+xhb   hb    gbh   sb    vin   sg13_hv_pmos w=200u l=2u    ng=20 m=1
+* cascodes keep the pair's drain capacitance off gbh and oh
+xhc   gbh   gch   ha    vin   sg13_hv_pmos w=10u  l=0.5u  ng=2  m=1
+xhd   oh    gch   hb    vin   sg13_hv_pmos w=10u  l=0.5u  ng=2  m=1
+* 8 uA sinks, 256 um2 at 0.35 V overdrive: 0.1 mV of input offset
+xhs1  gbh   nbs   vss   vss   sg13_hv_nmos w=16u  l=16u   ng=2  m=1
+xhs2  oh    nbs   vss   vss   sg13_hv_nmos w=16u  l=16u   ng=2  m=1
+
+* Output clamps: xhk holds oh just below the switching point while the
+* current is forward, xhu stops it near 1 V on reverse current, so oh swings
+* about 0.3 V and recovers in a few ns.
+xhk   vdda  glo   oh    vss   sg13_hv_nmos w=4u   l=0.5u  ng=1  m=1
+xhu   vss   vss   oh    vdda  sg13_hv_pmos w=1u   l=2u    ng=1  m=1
+
+* gain stage and inverter, 2 uA
+xh4   sethb oh    vss   vss   sg13_hv_nmos w=2u   l=0.5u  ng=1  m=1
+xh5   sethb pb    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1  m=1
+xh6   seth  sethb vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  m=1
+xh7   seth  sethb vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1  m=1
 
 * ----------------------------------------------------------------------------
-* Low side: trips when lx1 comes within about 1.6 mV of pgnd
+* Low side: common-gate pair, trips when lx1 rises within about 1.5 mV of pgnd
 * ----------------------------------------------------------------------------
-* The low side borrows its PMOS bias from dh1. While zl is armed, lx1 is near
-* pgnd, xhb is off and the whole high-side tail flows in xh1, 1 uA a finger.
-* 10 uA tail
-xlt   tl    dh1   vdda  vdda  sg13_hv_pmos w=10u  l=0.5u  ng=10 m=1
-* input pair near ground; wells at vdda keep it saturated at 0 V
-xlc   dl1   pgnd  tl    vdda  sg13_hv_pmos w=30u  l=0.4u  ng=6  m=1
-xld   dl2   lx1   sl1   vdda  sg13_hv_pmos w=30u  l=0.4u  ng=6  m=1
-* built-in trip, 5 uA through this resistor
-xlr   tl    sl1   vss   rppd w=2u l=1.5u b=0
-xl1   dl1   dl1   vss   vss   sg13_hv_nmos w=5u   l=0.45u ng=10 m=1
-xl2   dl2   dl1   vss   vss   sg13_hv_nmos w=5u   l=0.45u ng=10 m=1
-* gain stage, 2 uA
-xl3   setl  dl2   vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=4  m=1
-xl4   setl  dh1   vdda  vdda  sg13_hv_pmos w=2u   l=0.5u  ng=2  m=1
+xlpa  pa    nbs   pgnd  vss   sg13_hv_nmos w=40u  l=0.45u ng=4  m=1
+xlpb  rl    nbs   lx1   vss   sg13_hv_nmos w=40u  l=0.45u ng=4  m=1
+* built-in trip, 8 uA
+xlr   rl    sl    vss   rppd  w=4u  l=2.4u  b=0
+* 400 um2 each for a 0.4 mV offset sigma
+xla   la    gl    pa    vss   sg13_hv_nmos w=200u l=2u    ng=20 m=1
+xlb   lb    gl    sl    vss   sg13_hv_nmos w=200u l=2u    ng=20 m=1
+xlc   gl    nbs   la    vss   sg13_hv_nmos w=10u  l=0.45u ng=2  m=1
+xld   ol    nbs   lb    vss   sg13_hv_nmos w=10u  l=0.45u ng=2  m=1
+* 8 uA sources, 240 um2
+xls1  gl    pbs   vdda  vdda  sg13_hv_pmos w=24u  l=10u   ng=2  m=1
+xls2  ol    pbs   vdda  vdda  sg13_hv_pmos w=24u  l=10u   ng=2  m=1
+
+xlk   vdda  glo   ol    vss   sg13_hv_nmos w=4u   l=0.5u  ng=1  m=1
+xlu   vss   vss   ol    vdda  sg13_hv_pmos w=1u   l=2u    ng=1  m=1
+
+xl4   setlb ol    vss   vss   sg13_hv_nmos w=2u   l=0.5u  ng=1  m=1
+xl5   setlb pb    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1  m=1
+xl6   setl  setlb vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  m=1
+xl7   setl  setlb vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1  m=1
 
 * ----------------------------------------------------------------------------
 * Latches
@@ -70,15 +121,16 @@ xll7  zl    xl    voa   voa   sg13_hv_pmos w=2u   l=0.4u  ng=1  m=1
 * lx1 and vin run along the power stage
 xc1   lx1   vss   cparasitic c=20f
 xc13  vin   vss   cparasitic c=20f
-xc2   th    vss   cparasitic c=5f
-xc3   dh1   vss   cparasitic c=5f
-xc4   dh2   vss   cparasitic c=3f
-xc5   seth  vss   cparasitic c=3f
-xc6   tl    vss   cparasitic c=5f
-xc7   dl2   vss   cparasitic c=3f
-xc8   setl  vss   cparasitic c=3f
-xc9   xh    vss   cparasitic c=2f
-xc10  xl    vss   cparasitic c=2f
-xc11  zh    vss   cparasitic c=5f
-xc12  zl    vss   cparasitic c=5f
+xc2   sb    vss   cparasitic c=10f
+xc3   rl    vss   cparasitic c=10f
+xc4   gbh   vss   cparasitic c=10f
+xc5   gl    vss   cparasitic c=10f
+xc6   oh    vss   cparasitic c=5f
+xc7   ol    vss   cparasitic c=5f
+xc8   sethb vss   cparasitic c=3f
+xc9   setlb vss   cparasitic c=3f
+xc10  xh    vss   cparasitic c=2f
+xc11  xl    vss   cparasitic c=2f
+xc12  zh    vss   cparasitic c=5f
+xc14  zl    vss   cparasitic c=5f
 .ends zcd

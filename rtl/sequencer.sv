@@ -116,11 +116,10 @@ module sequencer (
   end
 
   // --------------------------------------------------------------------------
-  // Cycle counter, phase register, dwell and arms
+  // Cycle counter, phase register, live phase and arms
   // --------------------------------------------------------------------------
   logic [4:0] count, count_next;
   logic [2:0] phase_q, phase_next;
-  logic [1:0] dwell, dwell_next;
   logic       last_p22, last_p22_next, had_p22, had_p22_next;
   logic [6:0] arm_q, arm_next, arm_d1, arm_d2;
 
@@ -144,6 +143,18 @@ module sequencer (
   walk_t registered_walk;
   assign registered_walk = walk(phase_q, last_p22, event_valid, t1, t2, t2_late, t3);
 
+  // The zero-current blanking counts from the live phase, which the latched
+  // events move ahead of the register. live_after is the live phase just
+  // after this edge: a change since the last edge, or one that this edge
+  // makes on a time-out or at the cycle start, restarts the count. An arm so
+  // comes three clocks after a clocked entry and three to four clocks after
+  // an event, where the register alone gave five to six.
+  logic [2:0] live_q, live_after;
+  logic [1:0] live_dwell, live_dwell_next;
+  logic [6:0] event_after;
+  walk_t      after_walk;
+  logic       blanked;
+
   always_comb begin
     count_next    = count + 5'd1;
     phase_next    = registered_walk.phase;
@@ -162,43 +173,63 @@ module sequencer (
       had_p22_next  = 1'b0;
     end
 
-    if (phase_next != phase_q)
-      dwell_next = '0;
-    else if (dwell == ZERO_BLANKING)
-      dwell_next = dwell;
-    else
-      dwell_next = dwell + 2'd1;
-
     // Arms are decoded from the next state and registered with it, so they
     // move on the same edge as the phase register and never glitch.
-    arm_next[PK]   = (phase_next == P1 && count_next >= PEAK_BLANKING) || phase_next == P21;
-    arm_next[A]    = (phase_next == P1 || phase_next == P22);
-    arm_next[B]    = (phase_next == P1 || phase_next == P21 || phase_next == P22 || phase_next == P3);
-    arm_next[ZH1]  = phase_next == P1  && dwell_next == ZERO_BLANKING;
-    arm_next[ZH3]  = phase_next == P3  && dwell_next == ZERO_BLANKING;
-    arm_next[ZL22] = phase_next == P22 && dwell_next == ZERO_BLANKING;
-    arm_next[ZL4]  = phase_next == P4  && dwell_next == ZERO_BLANKING;
+    arm_next[PK] = (phase_next == P1 && count_next >= PEAK_BLANKING) || phase_next == P21;
+    arm_next[A]  = (phase_next == P1 || phase_next == P22);
+    arm_next[B]  = (phase_next == P1 || phase_next == P21 || phase_next == P22 || phase_next == P3);
+
+    // A latch whose arm falls on this edge is reset by it. The zero-current
+    // latches only end their own phase, so their arms need no such mask.
+    event_after = {pk, a_ok, b_ok, zh, zh, zl, zl} & arm_q
+                  & {arm_next[PK], arm_next[A], arm_next[B], 4'b1111};
+    after_walk  = walk(phase_next, last_p22_next, event_after,
+                       count_next >= P1_LIMIT, count_next >= P2_LIMIT,
+                       count_next >= P2_LIMIT, count_next >= P3_LIMIT);
+    live_after  = running ? after_walk.phase : IDLE;
+
+    if (live_after != live_q)
+      live_dwell_next = '0;
+    else if (live_dwell == ZERO_BLANKING)
+      live_dwell_next = live_dwell;
+    else
+      live_dwell_next = live_dwell + 2'd1;
+
+    // An arm rises only once the register has held its phase for a clock,
+    // which the synchroniser reaches three clocks after the event at the
+    // earliest, and then holds while the register stays in that phase, so
+    // that a latched event keeps the live phase until the register follows.
+    // A zl that ended 2-2 passes straight to the phase 4 arm, so its latch
+    // is not reset and SW2 stays open at zero current.
+    blanked = live_dwell_next != ZERO_BLANKING;
+    arm_next[ZH1]  = phase_next == P1  && (arm_q[ZH1]  || (phase_q == P1  && live_after == P1  && !blanked));
+    arm_next[ZH3]  = phase_next == P3  && (arm_q[ZH3]  || (phase_q == P3  && live_after == P3  && !blanked));
+    arm_next[ZL22] = phase_next == P22 && (arm_q[ZL22] || (phase_q == P22 && live_after == P22 && !blanked));
+    arm_next[ZL4]  = phase_next == P4  && (arm_q[ZL4]  || (phase_q == P4  && live_after == P4  && !blanked)
+                                           || (arm_q[ZL22] && zl));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count    <= '0;
-      phase_q  <= IDLE;
-      dwell    <= '0;
-      last_p22 <= 1'b0;
-      had_p22  <= 1'b0;
-      arm_q    <= '0;
-      arm_d1   <= '0;
-      arm_d2   <= '0;
+      count      <= '0;
+      phase_q    <= IDLE;
+      last_p22   <= 1'b0;
+      had_p22    <= 1'b0;
+      live_q     <= IDLE;
+      live_dwell <= '0;
+      arm_q      <= '0;
+      arm_d1     <= '0;
+      arm_d2     <= '0;
     end else begin
-      count    <= count_next;
-      phase_q  <= phase_next;
-      dwell    <= dwell_next;
-      last_p22 <= last_p22_next;
-      had_p22  <= had_p22_next;
-      arm_q    <= arm_next;
-      arm_d1   <= arm_next & arm_q;
-      arm_d2   <= arm_next & arm_d1;
+      count      <= count_next;
+      phase_q    <= phase_next;
+      last_p22   <= last_p22_next;
+      had_p22    <= had_p22_next;
+      live_q     <= live_after;
+      live_dwell <= live_dwell_next;
+      arm_q      <= arm_next;
+      arm_d1     <= arm_next & arm_q;
+      arm_d2     <= arm_next & arm_d1;
     end
   end
 
@@ -216,10 +247,10 @@ module sequencer (
   assign live_walk = walk(phase_q, last_p22, event_live, t1, t2, t2, t3);
   assign live = live_walk.phase;
 
-  // The live walk's own record of 2-2 is left unused: the cycle's record comes
-  // from the synchronised walk, which cannot go metastable.
+  // The live walks' own records of 2-2 are left unused: the cycle's record
+  // comes from the synchronised walk, which cannot go metastable.
   logic unused_live;
-  assign unused_live = live_walk.passed_p22;
+  assign unused_live = live_walk.passed_p22 | after_walk.passed_p22;
 
   // zl opens SW2 in phase 4
   assign en1 = (live == P1) || (live == P21) || (live == P3);

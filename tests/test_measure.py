@@ -47,6 +47,7 @@ def synthetic_run(cycles=40, start=100e-9, points_per_cycle=200, vouta_wave=None
         parts = codes[k]
         slot = np.minimum((within[inside] * len(parts)).astype(int), len(parts) - 1)
         code[inside] = np.array(parts)[slot]
+    enables = np.array([measure.ENABLES[value] for value in code], dtype=float)
     vouta = vouta_wave(time) if vouta_wave else np.full_like(time, 1.2)
     voutb = voutb_wave(time) if voutb_wave else np.full_like(time, 3.0)
     voa = 1.2
@@ -55,6 +56,9 @@ def synthetic_run(cycles=40, start=100e-9, points_per_cycle=200, vouta_wave=None
         "pin": np.full_like(time, 0.05), "pouta": np.full_like(time, 0.012), "poutb": np.full_like(time, 0.03),
         "stored": np.full_like(time, 1e-6),
         "ph2": voa * ((code >> 2) & 1), "ph1": voa * ((code >> 1) & 1), "ph0": voa * (code & 1),
+        **{name: voa * enables[:, index] for index, name in enumerate(("en1", "en2", "en3", "en4", "en5", "p4"))},
+        **{name: np.zeros_like(time) for name in ("pk", "a_ok", "b_ok", "zh", "zl",
+                                                  "arm_pk", "arm_a", "arm_b", "arm_zh", "arm_zl")},
         "i_vdda": np.full_like(time, 200e-6), "i_vins": np.full_like(time, 30e-6),
         "i_voa": np.full_like(time, 180e-6), "i_sensa": np.full_like(time, 3e-6),
         "i_sensb": np.full_like(time, 3e-6), "vsup": np.full_like(time, 1.8),
@@ -202,6 +206,154 @@ class Phases(unittest.TestCase):
         self.assertAlmostEqual(averages[0], 0.015, places=4)
 
 
+def phase_sequence(segments, start=100e-9, step=0.25e-9):
+    """Time, phase code and enables for phases given as (code, clocks) from start."""
+    total = start + sum(clocks for _, clocks in segments) * measure.CLOCK
+    time = np.arange(0.0, total + step / 2, step)
+    code = np.zeros(len(time), dtype=int)
+    at_time = start
+    for value, clocks in segments:
+        code[(time >= at_time - 1e-15) & (time < at_time + clocks * measure.CLOCK - 1e-15)] = value
+        at_time += clocks * measure.CLOCK
+    code[-1] = code[-2]
+    enables = [np.array([measure.ENABLES[value][index] for value in code]) for index in range(6)]
+    return time, code, enables
+
+
+def legal_cycle(second=2):
+    return [(1, 6), (second, 8), (4, 6), (5, 12)]
+
+
+class PhaseFaults(unittest.TestCase):
+    start = 100e-9
+
+    def count(self, time, code, enables, cycles):
+        edges = measure.cycle_edges(self.start, 0, cycles)
+        return measure.phase_faults(time, code, enables, self.start, edges)
+
+    def test_legal_run_has_none(self):
+        time, code, enables = phase_sequence(legal_cycle(2) + legal_cycle(3) + legal_cycle(2))
+        self.assertEqual(self.count(time, code, enables, 3), 0)
+
+    def test_enable_against_the_table(self):
+        time, code, enables = phase_sequence(legal_cycle() * 4)
+        cycle_two = self.start + 2 * PERIOD
+        # SW1 enabled in phase 4 of cycle 2 for 10 ns
+        wrong = (time > cycle_two + 22 * measure.CLOCK) & (time < cycle_two + 22 * measure.CLOCK + 10e-9)
+        enables[0] = np.where(wrong, 1, enables[0])
+        edges = measure.cycle_edges(self.start, 0, 4)
+        times = measure.phase_fault_times(time, code, enables, self.start)
+        self.assertEqual(self.count(time, code, enables, 4), 1)
+        self.assertEqual(int(np.searchsorted(edges, times[0], side="right")) - 1, 2)
+
+    def test_sw2_opened_by_zl_in_phase_4(self):
+        time, code, enables = phase_sequence(legal_cycle() * 3)
+        enables[1] = np.where((code == 5) & (time > self.start + 1.9 * PERIOD), 0, enables[1])
+        self.assertEqual(self.count(time, code, enables, 3), 0)
+
+    def test_sw2_open_outside_phase_4_is_a_fault(self):
+        time, code, enables = phase_sequence(legal_cycle(3) * 3)
+        enables[1] = np.where(code == 3, 0, enables[1])
+        self.assertEqual(self.count(time, code, enables, 3), 3)
+
+    def test_edge_skew_is_not_a_fault(self):
+        time, code, enables = phase_sequence(legal_cycle() * 3)
+        late = np.roll(enables[4], 2)         # en5 half a nanosecond late
+        self.assertEqual(self.count(time, code, [*enables[:4], late, enables[5]], 3), 0)
+
+    def test_time_out_allowance_of_two_clocks(self):
+        within = [(1, 22), (2, 4), (4, 4), (5, 2)]
+        past = [(1, 23), (2, 3), (4, 4), (5, 2)]
+        for cycles, expected in ((within, 0), (past, 1)):
+            time, code, enables = phase_sequence(legal_cycle() + cycles + legal_cycle())
+            self.assertEqual(self.count(time, code, enables, 3), expected)
+
+    def test_phase_3_past_its_time_out(self):
+        time, code, enables = phase_sequence(legal_cycle() + [(1, 4), (2, 10), (4, 19), (5, 1)] + legal_cycle())
+        self.assertEqual(self.count(time, code, enables, 3), 1)
+
+    def test_phase_4_that_skips_a_cycle(self):
+        time, code, enables = phase_sequence(legal_cycle() + [(1, 6), (2, 8), (4, 6), (5, 44)] + legal_cycle())
+        self.assertEqual(self.count(time, code, enables, 3), 1)
+
+    def test_idle_after_the_first_cycle(self):
+        time, code, enables = phase_sequence(legal_cycle() + [(1, 6), (2, 8), (0, 6), (5, 12)] + legal_cycle())
+        self.assertEqual(self.count(time, code, enables, 3), 1)
+
+    def event_lines(self, time, begin, end, armed=True):
+        latch = ((time >= begin) & (time < end)).astype(int)
+        arm = np.ones_like(latch) if armed else np.zeros_like(latch)
+        return latch, arm
+
+    def test_peak_event_not_taken(self):
+        # pk sets at clock 10 of the 2-1 phase of cycle 1, and 2-1 runs on to its time-out
+        time, code, enables = phase_sequence(legal_cycle() + [(1, 6), (2, 20), (4, 4), (5, 2)] + legal_cycle())
+        cycle_one = self.start + PERIOD
+        latch, arm = self.event_lines(time, cycle_one + 10 * measure.CLOCK, cycle_one + 27 * measure.CLOCK)
+        edges = measure.cycle_edges(self.start, 0, 3)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"pk": (latch, arm)}), 1)
+        late = measure.phase_fault_times(time, code, enables, self.start, {"pk": (latch, arm)})[0]
+        self.assertAlmostEqual(late, cycle_one + 10 * measure.CLOCK, delta=1e-9)
+
+    def test_peak_event_taken_at_once(self):
+        # pk sets 2 ns before 2-1 ends, then stays latched through phase 3
+        time, code, enables = phase_sequence(legal_cycle() * 3)
+        cycle_one = self.start + PERIOD
+        latch, arm = self.event_lines(time, cycle_one + 14 * measure.CLOCK - 2e-9, cycle_one + 20 * measure.CLOCK)
+        edges = measure.cycle_edges(self.start, 0, 3)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"pk": (latch, arm)}), 0)
+
+    def test_event_in_a_phase_it_does_not_end(self):
+        # b_ok is armed from phase 1 on and ends phase 3 only
+        time, code, enables = phase_sequence(legal_cycle() * 3)
+        latch, arm = self.event_lines(time, self.start + PERIOD, self.start + PERIOD + 14 * measure.CLOCK)
+        edges = measure.cycle_edges(self.start, 0, 3)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"b_ok": (latch, arm)}), 0)
+        latch, arm = self.event_lines(time, self.start + PERIOD + 15 * measure.CLOCK, self.start + PERIOD + 19 * measure.CLOCK)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"b_ok": (latch, arm)}), 1)
+
+    def test_unarmed_event_is_not_counted(self):
+        time, code, enables = phase_sequence(legal_cycle() * 3)
+        latch, arm = self.event_lines(time, self.start + PERIOD, self.start + PERIOD + 5 * measure.CLOCK, armed=False)
+        edges = measure.cycle_edges(self.start, 0, 3)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"a_ok": (latch, arm)}), 0)
+
+    def test_lines_that_never_rise_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.logic_levels([np.zeros(5)] * 6)
+
+    def test_lines_of_other_lengths_fail(self):
+        time, code, enables = phase_sequence(legal_cycle())
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_fault_times(time, code, [line[:-3] for line in enables], self.start)
+
+
+class GlueRecord(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "cosim_glue.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_counts(self):
+        record = measure.glue_record(self.write("cosim_steps = 120\ncosim_backups = 7\ncosim_resends = 112\n"))
+        self.assertEqual(record["cosim_backups"], 7)
+        self.assertEqual(record["cosim_steps"], 120)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.glue_record("/nonexistent/cosim_glue.txt")
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.glue_record(self.write("cosim_backups = seven\n"))
+
+    def test_missing_count_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.glue_record(self.write("cosim_steps = 3\n"))
+
+
 class Loop(unittest.TestCase):
     def test_overshoot_of_known_response(self):
         averages = [15.0] * 10 + [18.0, 19.5, 18.3, 18.0] + [18.0] * 26
@@ -267,6 +419,8 @@ class Reports(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "converter.raw")
             write_raw(path, run)
+            with open(os.path.join(folder, "cosim_glue.txt"), "w") as handle:
+                handle.write("cosim_steps = 900\ncosim_backups = 3\ncosim_resends = 48\n")
             output = io.StringIO()
             with redirect_stdout(output):
                 measure.main([*arguments, "--raw", path])
@@ -293,6 +447,16 @@ class Reports(unittest.TestCase):
         self.assertEqual(figures["cycles_p22"], 10)
         self.assertAlmostEqual(figures["il_least_ma"], 30.0, delta=0.2)
         self.assertAlmostEqual(figures["peak_step_pct"], 0.0, delta=0.05)
+        self.assertEqual(figures["phase_faults"], 0)
+        self.assertEqual(figures["cosim_backups"], 3)
+
+    def test_case_counts_a_lost_phase_change(self):
+        run = synthetic_run(codes=[[1, 2, 4, 5]] * 40)
+        cycle = np.floor((run["time"] - 100e-9) / PERIOD)
+        stuck = (cycle == 20) & (run["ph2"] > 0)
+        run["en5"] = np.where(stuck, 0.0, run["en5"])
+        figures = self.run_main(run, "case", "--first", "10", "--last", "30")
+        self.assertEqual(figures["phase_faults"], 1)
 
     def test_window_past_the_run_fails(self):
         with self.assertRaises(measure.MeasureError):

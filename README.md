@@ -8,7 +8,9 @@ inductor on both sides of the load-balance boundary. A freewheeling-current loop
 sets the inductor peak, and each output is regulated by its own latched
 comparator. The analog blocks are hand-written SPICE in sg13_hv MOS, rppd and
 cap_cmim; the phase sequencer is SystemVerilog, co-simulated in ngspice through
-d_cosim with Verilator.
+d_cosim with Verilator and the project's own glue. The freewheel core (fw_core)
+is drawn from the kit's parameterised cells by layout/fw_core.py, and every
+converter bench simulates its extracted netlist.
 
 ```
  VIN ──┬──────── SW1 (P) ──┐                     ┌── SW5 (P) ──────────────── VOUTB 3.0 V
@@ -90,12 +92,15 @@ make test    # what CI runs: unit tests, then signoff on each configuration in s
 ```
 
 The project needs these tools on the PATH: `signoff` (the sign-off command,
-which judges every row of the specification), ngspice 45 with d_cosim and
-`vlnggen`, Verilator, Icarus Verilog, Python 3 with NumPy, and the IHP SG13G2
-kit under `$PDK_ROOT`. `make` builds the sequencer library for d_cosim from
-source with `vlnggen`. Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off; `SIGNOFF OPEN` means that everything that failed stands in
-`signoff/pending`.
+which judges every row of the specification and runs KLayout, Magic and Netgen
+for the drawn core), ngspice 45 with d_cosim, its installed `cosim.h` and
+`vlnggen`, Verilator, g++, Icarus Verilog, KLayout with Python, Python 3 with
+NumPy, and the IHP SG13G2 kit under `$PDK_ROOT`. `make` builds the sequencer
+library for d_cosim from source with Verilator and the project's glue
+(rtl/cosim_glue.cpp), the library with the glue that ngspice ships for the
+glue's regression test, and the layout of fw_core. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`.
 
 ## Run time
 
@@ -121,9 +126,10 @@ One whole CI run (`bash .ci/run` on a clean clone, with CI=true and an empty HOM
 | Folder | Contents |
 |---|---|
 | `netlist/` | one subcircuit a block, and the top level `tandem.spice` |
-| `rtl/` | the sequencer and its d_cosim wrapper |
+| `rtl/` | the sequencer, its d_cosim wrapper and the co-simulation glue |
+| `layout/` | the layout generator of fw_core and its picture script |
 | `model/` | the real-number model, its control-law sweep and the self-checking logic bench |
 | `benches/` | ngspice decks, the command benches and the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code and the planted faults |
+| `tests/` | unit tests of the measurement code and the glue, their decks in `tests/cases/`, and the planted faults |
 | `doc/` | the design review and the design notes |
