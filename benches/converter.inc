@@ -11,13 +11,11 @@
 
 * A switching run needs no tighter tolerance than this. With the default
 * charge tolerance the gate charge of the power switches forces steps that
-* double the run time and move the inductor peak by less than 1 mA, and the
-* default current and voltage tolerances of 1 pA and 1 uV cost 6 % more
-* Newton iterations and move the peaks by less than 0.1 mA. Each
+* double the run time and move the inductor peak by less than 1 mA. Each
 * deck sets tran_step, the largest step, to 1 ns: the bridges pass an event
 * to the sequencer at the first timepoint past its threshold, so a longer
 * step adds up to its own length of jitter to every phase.
-.option reltol=1e-3 chgtol=1e-12 abstol=1e-9 vntol=1e-5
+.option reltol=1e-3 chgtol=1e-12
 
 * ----------------------------------------------------------------------------
 * Reference and trims (both passes)

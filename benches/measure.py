@@ -170,6 +170,9 @@ ENABLES = {
     5: (0, 1, 1, 0, 0, 1),
 }
 PHASE_LIMITS = {1: 20, 2: 26, 3: 26, 4: 30, 5: 32}    # clock that ends each phase
+# Phases that may follow each phase: the sequence 1, 2-1 or 2-2, 3, 4, in
+# which an event may skip ahead but nothing goes back within a cycle.
+NEXT_PHASES = {0: (1,), 1: (2, 3, 4, 5), 2: (4, 5), 3: (4, 5), 4: (5,), 5: (1,)}
 LATE_CLOCKS = 2
 GLITCH = 1e-9            # bridge edges settle within this
 
@@ -178,6 +181,17 @@ GLITCH = 1e-9            # bridge edges settle within this
 EVENT_ENDS = {"pk": (1, 2), "a_ok": (1, 3), "b_ok": (4,), "zh": (1, 4), "zl": (3,)}
 EVENT_ARMS = {"pk": "arm_pk", "a_ok": "arm_a", "b_ok": "arm_b", "zh": "arm_zh", "zl": "arm_zl"}
 EVENT_GRACE = 4e-9
+
+# arm_zh joins zh's arm for phase 1 and its arm for phase 3. The phase 3 arm
+# rises three clocks into phase 3 at the earliest, and until then a high
+# arm_zh is the phase 1 arm, which stays up until the phase register has
+# left phase 1 and does not end phase 3.
+EVENT_LATE_ARMS = {("zh", 4): 3}
+
+# Phases in which each zero-current detector may set while armed: zh ends
+# phases 1 and 3, zl ends 2-2 and opens SW2 in phase 4. An armed detector
+# that sets in any other phase reads its switch while the switch is off.
+ZERO_PHASES = {"zh": (1, 4), "zl": (3, 5)}
 
 
 def logic_levels(lines):
@@ -203,22 +217,38 @@ def phase_fault_times(time, code, enables, start, events=None):
     A fault is a stretch longer than a bridge edge in which the enables
     (en1..en5, p4) differ from the decode of the phase code, a phase that
     outlives its time-out by more than two clocks, an idle sequencer after
-    its first cycle, or a code that names no phase. With events (name to
+    its first cycle, a code that names no phase, or a phase that the one
+    before it may not pass to (2-2 back to 2-1, say). With events (name to
     a pair of 0/1 lines, the latch and its arm), an armed event that stays
-    in a phase which it ends for longer than EVENT_GRACE is a fault too.
+    in a phase which it ends for longer than EVENT_GRACE is a fault too,
+    and so is a zero-current latch that sets while armed, a bridge edge or
+    more after the phase has left those in which it may set.
     """
     code = np.asarray(code)
     if any(len(line) != len(code) for line in enables):
         raise MeasureError("the enables and the phase lines differ in length")
     faults = []
 
+    starts = np.concatenate(([0], np.nonzero(np.diff(code) != 0)[0] + 1))
+    run_start = np.asarray(time)[starts][np.searchsorted(starts, np.arange(len(code)), side="right") - 1]
     for name, (latch, arm) in (events or {}).items():
         if len(latch) != len(code) or len(arm) != len(code):
             raise MeasureError(f"the {name} lines and the phase lines differ in length")
-        ignored = np.asarray(latch, dtype=bool) & np.asarray(arm, dtype=bool) & np.isin(code, EVENT_ENDS[name])
+        ends = np.isin(code, EVENT_ENDS[name])
+        for (event, value), clocks in EVENT_LATE_ARMS.items():
+            if event == name:
+                ends &= (code != value) | (time - run_start >= clocks * CLOCK)
+        ignored = np.asarray(latch, dtype=bool) & np.asarray(arm, dtype=bool) & ends
         for value, begin, end in runs(time, ignored.astype(int)):
             if value and end - begin > EVENT_GRACE and begin >= start - GLITCH:
                 faults.append(begin)
+        if name in ZERO_PHASES:
+            rises = np.nonzero(np.diff(np.asarray(latch, dtype=int)) > 0)[0] + 1
+            before = np.searchsorted(time, np.asarray(time)[rises] - GLITCH)
+            allowed = np.isin(code, ZERO_PHASES[name])
+            stray = (np.asarray(arm, dtype=bool)[rises] & ~allowed[rises] & ~allowed[before]
+                     & (np.asarray(time)[rises] >= start - GLITCH))
+            faults.extend(float(time[index]) for index in rises[stray])
 
     expected = np.array([ENABLES.get(int(value), (2,) * 6) for value in code])
     actual = np.column_stack(enables)
@@ -230,13 +260,17 @@ def phase_fault_times(time, code, enables, start, events=None):
             faults.append(begin)
 
     cycle_start = None
+    previous = None
     for value, begin, end in runs(time, code):
         if end - begin <= GLITCH:
             continue
         if value == 1:
             cycle_start = begin
+        came_from, previous = previous, value
         if begin < start - GLITCH:
             continue
+        if came_from is not None and value not in NEXT_PHASES.get(came_from, ()):
+            faults.append(begin)
         if value not in PHASE_LIMITS or cycle_start is None:
             faults.append(begin)
             continue

@@ -429,65 +429,43 @@ fix.
    and the gate node's decoupling cap, which tripled its settling, is gone:
    0.7 to 9 ns.
 
-4.26 Peak sensor amplifier
-   The specification describes a five-transistor OTA for the replica sensors.
-   The peak sensor's inputs (lx1 and the SW1 replica's drain) sit at VIN, and
-   no five-transistor OTA of the hv devices works there from a VIN supply. An
-   NMOS pair with its gates at VIN has its sources one Vgs below VIN and its
-   drains one PMOS diode drop below VIN, so its drain headroom is
-   Vgs(n) - Vsg(p) - Vdsat(n). An operating point at 10 uA a device (hv NMOS
-   40u/2u with its bulk at ground, hv PMOS diode loads) gives the figures
-   below, in V.
+4.26 Stray zh when SW1 turns off
+   In the sign-off run of commit dca829b, zh set while armed 2 to 4 ns after
+   SW1 turned off with the inductor current still forward: after pk had
+   ended phase 1 into 2-2 (balanced at ff_hot, cycle 8, where the stray zh
+   cut 2-2 to 4 ns and took the cycle to phase 3), and after phase 3 had
+   ended on its time-out or on b_ok (case1 at all four corners). zh's arm
+   followed the phase register, which moves one to three clocks after the
+   live phase, so SW1 turned off under an armed detector. As lx1 falls, the
+   pair device xhb (400 um2) leaves saturation and part of its inversion
+   charge, about 60 fC, leaves through its drain: 45 uA for 0.1 ns into the
+   output node, which rises from 0.50 to 0.97 V against a switching point
+   of 0.67 V and sets the latch (tt, schematic, a short deck of SW1 turning
+   off at 10 mA). The detector of commit 4eb1d17, with a 12 um2 pair, did
+   not. A pair of the same area at L = 1 um holds a quarter of the charge
+   and still came within 13 mV of switching at tt. The fault lies in the
+   arm, not in the pair: zh means nothing once SW1 is off, so its arm now
+   drops with the live phase unless zh has already set, as zl's does when
+   2-2 hands over to phase 3. A directed case of the logic bench fails on
+   the old sequencer and passes on the new. phase_faults had counted only
+   the stray zh that then sat in phase 3; it now also counts a zero-current
+   latch that sets armed outside the phases in which it may set, and a
+   phase that goes back in the sequence. Read again with that count, the
+   runs of commit dca829b hold 5, 5, 1 and 13 faulty cycles (case1 at tt,
+   ss_cold, ss_hot and ff_hot) and 5 and 4 (balanced at tt and ff_hot), all
+   of them stray zh edges. A zh still held on its phase 1 arm in the first
+   clocks of phase 3, after zh ended phase 1 and a_ok ended 2-1, is no
+   fault and no longer counts as one.
 
-   .. list-table::
-      :header-rows: 1
-
-      * - Corner
-        - Vgs n
-        - Vdsat n
-        - Vsg p, 40u/2u
-        - Vsg p, 200u/1u
-        - Headroom, 40u/2u load
-        - Headroom, 200u/1u load
-      * - tt, 1.8 V
-        - 0.902
-        - 0.142
-        - 0.821
-        - 0.637
-        - -0.061
-        - 0.123
-      * - ss_cold, 1.6 V
-        - 0.929
-        - 0.128
-        - 0.913
-        - 0.746
-        - -0.112
-        - 0.055
-      * - ss_hot, 1.6 V
-        - 0.874
-        - 0.163
-        - 0.820
-        - 0.610
-        - -0.108
-        - 0.101
-      * - ff_hot, 2.0 V
-        - 0.862
-        - 0.161
-        - 0.713
-        - 0.507
-        - -0.011
-        - 0.195
-
-   With a load of moderate size the pair is in triode at every corner, and
-   only a load deep in weak inversion leaves room (55 mV at ss_cold), at the
-   cost of its whole threshold mismatch in the offset (4.23 shows what that
-   costs). The amplifier's output would also have to drive the cascode gate
-   to about 0.9 V below VIN at 110 mA, below the pair's own sources. A PMOS
-   pair cannot take an input at VIN at all, because its tail would sit above
-   VDDA. The common-gate stage takes its inputs at the sources of two PMOS
-   devices near VIN, with their gates about 0.9 V lower, and leaves the rest
-   of the supply to its sinks, with the offset of a PMOS pair of the same
-   area (80 um2 devices, 0.7 mV).
+4.27 Looser current and voltage tolerances
+   Current and voltage tolerances of 1 nA and 10 uV in place of the defaults
+   (1 pA, 1 uV) cut the Newton iterations of a 16-cycle converter run by 6 %
+   and moved its inductor peaks by less than 0.1 mA. In the next whole
+   sign-off run (commit dca829b) load_step at tt stopped at 21.64 us with
+   'timestep too small', at the turn-on of SW1 and SW4 at the start of a
+   cycle, where no run with the default tolerances had stopped. The defaults
+   are back; the run time of the converter benches stays open in the
+   README's run-time section.
 
 5 Findings of the review of the first circuit
 ---------------------------------------------
@@ -550,9 +528,11 @@ the fix that the design now carries, and the test or run that covers it.
      - medium
      - Common-gate pairs of 400 um2 devices with long-channel sinks, trips of
        about 1.0 mV (zh) and 1.5 mV (zl) with sigmas of 0.3 and 0.36 mV
-       (4.23 to 4.25).
+       (4.23 to 4.25). The large pair sets an armed zh when SW1 turns off,
+       so zh's arm drops with the live phase (4.26).
      - zcd_trip rows zh_trip_current, zh_arming_margin, zh_restart_margin and
-       zl_trip_current, 30 samples at every corner
+       zl_trip_current, 30 samples at every corner; the phase_faults rows and
+       a directed case of the logic bench for the arm
    * - D6
      - The zh3, zl22 and zl4 arms followed the phase register, five to six
        clocks after an event-driven entry, so a phase 3 entered below about
@@ -575,3 +555,65 @@ the fix that the design now carries, and the test or run that covers it.
      - low
      - xga and xgb on the level shifter's CMOS buffers (4.18).
      - fw_core_settle at every corner
+
+6 Peak sensor amplifier
+-----------------------
+
+The specification describes a five-transistor OTA for the replica sensors.
+The peak sensor's inputs (lx1 and the SW1 replica's drain) sit at VIN, and
+no five-transistor OTA of the hv devices works there from a VIN supply. An
+NMOS pair with its gates at VIN has its sources one Vgs below VIN and its
+drains one PMOS diode drop below VIN, so its drain headroom is
+Vgs(n) - Vsg(p) - Vdsat(n). An operating point at 10 uA a device (hv NMOS
+40u/2u with its bulk at ground, hv PMOS diode loads) gives the figures
+below, in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vgs n
+     - Vdsat n
+     - Vsg p, 40u/2u
+     - Vsg p, 200u/1u
+     - Headroom, 40u/2u load
+     - Headroom, 200u/1u load
+   * - tt, 1.8 V
+     - 0.902
+     - 0.142
+     - 0.821
+     - 0.637
+     - -0.061
+     - 0.123
+   * - ss_cold, 1.6 V
+     - 0.929
+     - 0.128
+     - 0.913
+     - 0.746
+     - -0.112
+     - 0.055
+   * - ss_hot, 1.6 V
+     - 0.874
+     - 0.163
+     - 0.820
+     - 0.610
+     - -0.108
+     - 0.101
+   * - ff_hot, 2.0 V
+     - 0.862
+     - 0.161
+     - 0.713
+     - 0.507
+     - -0.011
+     - 0.195
+
+With a load of moderate size the pair is in triode at every corner, and
+only a load deep in weak inversion leaves room (55 mV at ss_cold), at the
+cost of its whole threshold mismatch in the offset (4.23 shows what that
+costs). The amplifier's output would also have to drive the cascode gate
+to about 0.9 V below VIN at 110 mA, below the pair's own sources. A PMOS
+pair cannot take an input at VIN at all, because its tail would sit above
+VDDA. The common-gate stage takes its inputs at the sources of two PMOS
+devices near VIN, with their gates about 0.9 V lower, and leaves the rest
+of the supply to its sinks, with the offset of a PMOS pair of the same
+area (80 um2 devices, 0.7 mV).

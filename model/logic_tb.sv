@@ -340,6 +340,24 @@ module logic_tb;
     #(entered + 4 * 15.625 + 1.0 - $realtime);
     if (en2) fail("zl in phase 4 did not open SW2 within four clocks of the entry");
     {d_a, d_pk, d_b, d_zl} = 4'b0000;
+
+    // pk ends phase 1 into 2-2 while zh's phase 1 arm is up: the arm drops
+    // with the live phase, before SW1 turns off, so a zh that LX1's fall
+    // would set is never taken as the end of phase 1
+    wait_clock(31);
+    wait_clock(6);
+    if (!arm_zh) fail("zh not armed six clocks into phase 1");
+    #6;
+    d_pk = 1;
+    #0.1;
+    d_pk = 0;
+    if (phase != P22) fail("pk in phase 1 did not give 2-2");
+    if (arm_zh) fail("zh still armed after pk took the live phase to 2-2");
+    #2;
+    d_zh = 1;
+    #(3 * 15.625);
+    if (phase != P22) fail("zh after phase 1 had ended on pk moved 2-2 on");
+    d_zh = 0;
   endtask
 
   // --------------------------------------------------------------------------

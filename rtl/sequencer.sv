@@ -269,7 +269,12 @@ module sequencer (
   assign arm_pk = arm_q[PK];
   assign arm_a  = arm_q[A];
   assign arm_b  = arm_q[B];
-  assign arm_zh = arm_q[ZH1] || arm_q[ZH3];
+  // zh reads LX1 against VIN across SW1. When pk, a time-out or another
+  // event takes the live phase out of the phase that zh ends, SW1 may turn
+  // off while the register still holds zh's arm, and the detector then sees
+  // LX1 leave VIN with the current still forward. Its arm so drops with the
+  // live phase, unless zh has already set and is ending that phase.
+  assign arm_zh = (arm_q[ZH1] && (live == P1 || zh)) || (arm_q[ZH3] && (live == P3 || zh));
   assign arm_zl = (arm_q[ZL22] || arm_q[ZL4]) && (zl || !leaving_p22);
 
   assign ramp_a = en4;

@@ -280,6 +280,31 @@ class PhaseFaults(unittest.TestCase):
         time, code, enables = phase_sequence(legal_cycle() + [(1, 6), (2, 8), (0, 6), (5, 12)] + legal_cycle())
         self.assertEqual(self.count(time, code, enables, 3), 1)
 
+    def test_phase_that_goes_back(self):
+        # 2-2 passes back to 2-1 in cycle 1, as a false zh after pk would make it
+        back = [(1, 6), (3, 2), (2, 6), (4, 6), (5, 12)]
+        time, code, enables = phase_sequence(legal_cycle() + back + legal_cycle())
+        edges = measure.cycle_edges(self.start, 0, 3)
+        times = measure.phase_fault_times(time, code, enables, self.start)
+        self.assertEqual(self.count(time, code, enables, 3), 1)
+        self.assertAlmostEqual(times[0], self.start + PERIOD + 8 * measure.CLOCK, delta=1e-9)
+        # 2-1 then 2-2 is no order of the sequence either
+        ahead = [(1, 6), (2, 2), (3, 6), (4, 6), (5, 12)]
+        time, code, enables = phase_sequence(legal_cycle() + ahead + legal_cycle())
+        self.assertEqual(self.count(time, code, enables, 3), 1)
+        # phase 1 straight to phase 3 is legal (pk after a 2-2 cycle)
+        skip = [(1, 6), (4, 14), (5, 12)]
+        time, code, enables = phase_sequence(legal_cycle() + skip + legal_cycle())
+        self.assertEqual(self.count(time, code, enables, 3), 0)
+
+    def test_code_passing_through_a_bridge_edge_is_no_step(self):
+        # 2-2 (011) to phase 3 (100) shows 2-1 (010) for a quarter nanosecond
+        time, code, enables = phase_sequence(legal_cycle(3) * 3)
+        first = np.nonzero((code[:-1] == 3) & (code[1:] == 4))[0][1] + 1
+        code[first] = 2
+        enables = [np.array([measure.ENABLES[value][index] for value in code]) for index in range(6)]
+        self.assertEqual(self.count(time, code, enables, 3), 0)
+
     def event_lines(self, time, begin, end, armed=True):
         latch = ((time >= begin) & (time < end)).astype(int)
         arm = np.ones_like(latch) if armed else np.zeros_like(latch)
@@ -311,6 +336,44 @@ class PhaseFaults(unittest.TestCase):
         self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"b_ok": (latch, arm)}), 0)
         latch, arm = self.event_lines(time, self.start + PERIOD + 15 * measure.CLOCK, self.start + PERIOD + 19 * measure.CLOCK)
         self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"b_ok": (latch, arm)}), 1)
+
+    def test_zh_in_phase_3_counts_after_its_own_arm(self):
+        # zh stays latched on the phase 1 arm for two clocks into phase 3, which is
+        # no fault; latched on the phase 3 arm it must end phase 3 at once
+        time, code, enables = phase_sequence(legal_cycle() + [(1, 6), (2, 8), (4, 10), (5, 8)] + legal_cycle())
+        phase_3 = self.start + PERIOD + 14 * measure.CLOCK
+        edges = measure.cycle_edges(self.start, 0, 3)
+        early = self.event_lines(time, phase_3, phase_3 + 2 * measure.CLOCK)
+        late = self.event_lines(time, phase_3 + 4 * measure.CLOCK, phase_3 + 6 * measure.CLOCK)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": early}), 0)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": late}), 1)
+
+    def test_zh_set_after_phase_1_has_ended(self):
+        # pk ends phase 1 into 2-2, and an armed zh that sets 8 ns later
+        # takes 2-2 on to phase 3: 2-2 is no phase that zh may end
+        cycle = [(1, 4), (3, 1), (4, 10), (5, 17)]
+        time, code, enables = phase_sequence(legal_cycle() + cycle + legal_cycle())
+        edges = measure.cycle_edges(self.start, 0, 3)
+        entry = self.start + PERIOD + 4 * measure.CLOCK
+        stray = self.event_lines(time, entry + 8e-9, entry + 3 * measure.CLOCK)
+        times = measure.phase_fault_times(time, code, enables, self.start, {"zh": stray})
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": stray}), 1)
+        self.assertAlmostEqual(times[0], entry + 8e-9, delta=0.5e-9)
+        # the same zh set in phase 1, 3 ns before the phase moves, is no fault
+        early = self.event_lines(time, entry - 3e-9, entry + 3 * measure.CLOCK)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": early}), 0)
+        # nor is one that sets unarmed, as its latch is held reset
+        quiet = self.event_lines(time, entry + 8e-9, entry + 3 * measure.CLOCK, armed=False)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": quiet}), 0)
+
+    def test_zl_set_in_phase_4_is_no_fault(self):
+        time, code, enables = phase_sequence(legal_cycle(3) * 3)
+        phase_4 = self.start + PERIOD + 20 * measure.CLOCK
+        edges = measure.cycle_edges(self.start, 0, 3)
+        in_4 = self.event_lines(time, phase_4 + 5 * measure.CLOCK, phase_4 + 12 * measure.CLOCK - 2e-9)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zl": in_4}), 0)
+        in_1 = self.event_lines(time, phase_4 + 13 * measure.CLOCK, phase_4 + 14 * measure.CLOCK)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zl": in_1}), 1)
 
     def test_unarmed_event_is_not_counted(self):
         time, code, enables = phase_sequence(legal_cycle() * 3)
