@@ -467,6 +467,17 @@ fix.
    are back; the run time of the converter benches stays open in the
    README's run-time section.
 
+4.28 Boundary at the edge of the scan
+   In the CI run of commit fd399c7 the boundary search found no load: the
+   26 mA scan run held 2-2 in 4 of the last 20 of its 40 cycles, a share of
+   0.20 against the 0.25 that marks the boundary, where the run of commit
+   dca829b had held 6 (0.30) and put the boundary at 25.2 mA. Its cycles
+   show 2-2 four times in the window's first ten cycles and not at all in
+   the last ten, so a 20-cycle share this close to the boundary moves by
+   0.1 with a small change to the circuit (here the zh arm of 4.26), and
+   the scan's top load sat on the boundary. The scan now runs to 30 mA
+   (18, 22, 26 and 30 mA).
+
 5 Findings of the review of the first circuit
 ---------------------------------------------
 
