@@ -224,30 +224,31 @@ def phase_fault_times(time, code, enables, start, events=None):
     and so is a zero-current latch that sets while armed, a bridge edge or
     more after the phase has left those in which it may set.
     """
+    time = np.asarray(time)
     code = np.asarray(code)
     if any(len(line) != len(code) for line in enables):
         raise MeasureError("the enables and the phase lines differ in length")
     faults = []
 
     starts = np.concatenate(([0], np.nonzero(np.diff(code) != 0)[0] + 1))
-    run_start = np.asarray(time)[starts][np.searchsorted(starts, np.arange(len(code)), side="right") - 1]
+    run_start = time[starts][np.searchsorted(starts, np.arange(len(code)), side="right") - 1]
     for name, (latch, arm) in (events or {}).items():
         if len(latch) != len(code) or len(arm) != len(code):
             raise MeasureError(f"the {name} lines and the phase lines differ in length")
+        latch = np.asarray(latch, dtype=bool)
+        arm = np.asarray(arm, dtype=bool)
         ends = np.isin(code, EVENT_ENDS[name])
         for (event, value), clocks in EVENT_LATE_ARMS.items():
             if event == name:
                 ends &= (code != value) | (time - run_start >= clocks * CLOCK)
-        ignored = np.asarray(latch, dtype=bool) & np.asarray(arm, dtype=bool) & ends
-        for value, begin, end in runs(time, ignored.astype(int)):
+        for value, begin, end in runs(time, (latch & arm & ends).astype(int)):
             if value and end - begin > EVENT_GRACE and begin >= start - GLITCH:
                 faults.append(begin)
         if name in ZERO_PHASES:
-            rises = np.nonzero(np.diff(np.asarray(latch, dtype=int)) > 0)[0] + 1
-            before = np.searchsorted(time, np.asarray(time)[rises] - GLITCH)
+            rises = np.nonzero(latch[1:] & ~latch[:-1])[0] + 1
+            before = np.searchsorted(time, time[rises] - GLITCH)
             allowed = np.isin(code, ZERO_PHASES[name])
-            stray = (np.asarray(arm, dtype=bool)[rises] & ~allowed[rises] & ~allowed[before]
-                     & (np.asarray(time)[rises] >= start - GLITCH))
+            stray = arm[rises] & ~allowed[rises] & ~allowed[before] & (time[rises] >= start - GLITCH)
             faults.extend(float(time[index]) for index in rises[stray])
 
     expected = np.array([ENABLES.get(int(value), (2,) * 6) for value in code])

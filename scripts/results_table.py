@@ -53,15 +53,14 @@ def drawn_share(bench):
     return "alone" if re.search(rf"\b{DRAWN}\b", text) else None
 
 
-def netlist_of(config, row):
+def netlist_of(benches, drawn, row):
     bench_name = row.get("figure", "").split(".")[0]
-    benches = {bench["name"]: bench for bench in config.get("bench", [])}
     if bench_name not in benches:
         return "none"
     bench = benches[bench_name]
     if "no_corners" in bench:
         return "logic"
-    share = drawn_share(bench) if DRAWN in drawn_cells(config) else None
+    share = drawn_share(bench) if drawn else None
     if share is None:
         return "schematic"
     return "extracted" if share == "alone" else "schematic, fw_core extracted"
@@ -75,6 +74,8 @@ def table(run, pairs):
     for config_path, report_path in pairs:
         config = load_config(config_path)
         rows = {row["name"]: row for row in config.get("spec", [])}
+        benches = {bench["name"]: bench for bench in config.get("bench", [])}
+        drawn = DRAWN in drawn_cells(config)
         report = json.loads(Path(report_path).read_text())
         items = report["checks"]["spec"]["items"]
         if not items:
@@ -85,7 +86,7 @@ def table(run, pairs):
                 continue
             text = item.get("text", "").replace("|", "/")
             lines.append(f"| {name} | {item['name']} | {item['status']} | "
-                         f"{netlist_of(config, rows[item['name']])} | {text} |")
+                         f"{netlist_of(benches, drawn, rows[item['name']])} | {text} |")
         verdicts.append(f"{name} {report.get('verdict', 'none')}")
     lines += ["", f"Verdicts of {run}: {', '.join(verdicts)}."]
     return "\n".join(lines)
