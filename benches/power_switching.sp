@@ -190,6 +190,29 @@ let dead_min_ns = vecmin(dead)*1e9
 let dead_max_ns = vecmax(dead)*1e9
 print dead_min_ns dead_max_ns
 
+* least and largest dead time before each switch turns on
+let s = 1
+while s <= 5
+  let lo = 1
+  let hi = 0
+  let k = 0
+  while k < length(step)
+    if incoming[k] = s
+      if dead[k] < lo
+        let lo = dead[k]
+      end
+      if dead[k] > hi
+        let hi = dead[k]
+      end
+    end
+    let k = k + 1
+  end
+  let dead_sw{$&s}_min_ns = lo*1e9
+  let dead_sw{$&s}_max_ns = hi*1e9
+  print dead_sw{$&s}_min_ns dead_sw{$&s}_max_ns
+  let s = s + 1
+end
+
 * gate oxide of every power device, |Vgs| and |Vgd|
 let ox = vector(14)*0
 let ox[0] = vecmax(abs(v(g1)-v(vin)))

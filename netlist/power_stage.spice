@@ -28,11 +28,16 @@ xl1b  ls1   en1b  pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 xl1c  ls1b  ls1   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 xl1d  ls1   ls1b  vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 
-* turn-on delay
+* turn-on delay, held until SW2 is off
+* Each delay is held at ground until the gates of the switches that it follows
+* are below an NMOS threshold, so the dead time follows their turn-off at every
+* corner and the resistor adds only a short fixed part. While a held gate is
+* still high, the resistor's current flows into the hold device.
 xd1p  r1    ls1b  vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1         $ small beside the resistor
-xr1   r1    dl1   pgnd  rppd  w=0.5u l=38u                              $ 19.7 kOhm, 2.8 ns
+xr1   r1    dl1   pgnd  rppd  w=0.5u l=9.5u                            $ 5.1 kOhm, 0.35 ns
 xc1   dl1   pgnd  cap_cmim    w=8u   l=8u
 xd1n  dl1   ls1b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
+xh1a  dl1   g2    pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1         $ holds dl1 well below the trip
 
 * dead-time gate
 xn1a  n1    ls1   vdrv  vdrv  sg13_hv_pmos w=12u  l=0.4u  ng=2         $ turn-off path
@@ -61,10 +66,14 @@ xl2b  ls2   en2b  pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 xl2c  ls2b  ls2   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 xl2d  ls2   ls2b  vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 
+* turn-on delay, held until SW1 is off
+xe2p  on1   g1    vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
+xe2n  on1   g1    pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
 xd2p  r2    ls2b  vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1
-xr2   r2    dl2   pgnd  rppd  w=0.5u l=42u                              $ 21.7 kOhm, 2.9 ns
+xr2   r2    dl2   pgnd  rppd  w=0.5u l=10.5u                           $ 5.6 kOhm, 0.4 ns
 xc2   dl2   pgnd  cap_cmim    w=8u   l=8u
 xd2n  dl2   ls2b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
+xh2a  dl2   on1   pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 
 xn2a  n2    ls2   vdrv  vdrv  sg13_hv_pmos w=8u   l=0.4u  ng=2
 xn2b  n2    dl2   vdrv  vdrv  sg13_hv_pmos w=6u   l=0.4u  ng=1
@@ -89,10 +98,15 @@ xl3b  ls3   en3b  pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 xl3c  ls3b  ls3   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 xl3d  ls3   ls3b  vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 
+* turn-on delay, held until SW4 and SW5 are off
+xe3p  on5l  g5    vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1         $ off with g5 above vdda
+xe3n  on5l  g5    pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
 xd3p  r3    ls3b  vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1
-xr3   r3    dl3   pgnd  rppd  w=0.5u l=42u                              $ 21.7 kOhm, 3.1 ns
+xr3   r3    dl3   pgnd  rppd  w=0.5u l=12.5u                           $ 6.6 kOhm, 0.45 ns
 xc3   dl3   pgnd  cap_cmim    w=8u   l=8u
 xd3n  dl3   ls3b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
+xh3a  dl3   g4    pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
+xh3b  dl3   on5l  pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 
 xn3a  n3    ls3   vdrv  vdrv  sg13_hv_pmos w=12u  l=0.4u  ng=2
 xn3b  n3    dl3   vdrv  vdrv  sg13_hv_pmos w=8u   l=0.4u  ng=1
@@ -117,12 +131,15 @@ xl4b  ls4   en4b  pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 xl4c  ls4b  ls4   voutb voutb sg13_hv_pmos w=0.5u l=1u    ng=1
 xl4d  ls4   ls4b  voutb voutb sg13_hv_pmos w=0.5u l=1u    ng=1
 
-* The voutb delays are longer than the vdrv ones, so that the dead times stay
-* centred when the slow corners stretch the 1.6 V drivers.
+* turn-on delay, held until SW3 and SW5 are off
+xe4p  on5h  g5    voutb voutb sg13_hv_pmos w=1u   l=0.4u  ng=1
+xe4n  on5h  g5    pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
 xd4p  r4    ls4b  voutb voutb sg13_hv_pmos w=4u   l=0.4u  ng=1
-xr4   r4    dl4   pgnd  rppd  w=0.5u l=61u                              $ 31.5 kOhm, 3.1 ns
+xr4   r4    dl4   pgnd  rppd  w=0.5u l=41u                             $ 21 kOhm, 1.5 ns, short chain
 xc4   dl4   pgnd  cap_cmim    w=8u   l=8u
 xd4n  dl4   ls4b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
+xh4a  dl4   g3    pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
+xh4b  dl4   on5h  pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 
 xn4a  n4    ls4   voutb voutb sg13_hv_pmos w=6u   l=0.4u  ng=1
 xn4b  n4    dl4   voutb voutb sg13_hv_pmos w=8u   l=0.4u  ng=2
@@ -147,10 +164,13 @@ xl5b  ls5   en5b  pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 xl5c  ls5b  ls5   voutb voutb sg13_hv_pmos w=0.5u l=1u    ng=1
 xl5d  ls5   ls5b  voutb voutb sg13_hv_pmos w=0.5u l=1u    ng=1
 
+* turn-on delay, held until SW3 and SW4 are off
 xd5p  r5    ls5b  voutb voutb sg13_hv_pmos w=4u   l=0.4u  ng=1
-xr5   r5    dl5   pgnd  rppd  w=0.5u l=55u                              $ 28.3 kOhm, 3.1 ns
+xr5   r5    dl5   pgnd  rppd  w=0.5u l=22.5u                           $ 12 kOhm, 0.8 ns
 xc5   dl5   pgnd  cap_cmim    w=8u   l=8u
 xd5n  dl5   ls5b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
+xh5a  dl5   g3    pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
+xh5b  dl5   g4    pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 
 xn5a  n5    ls5   voutb voutb sg13_hv_pmos w=8u   l=0.4u  ng=2
 xn5b  n5    dl5   voutb voutb sg13_hv_pmos w=8u   l=0.4u  ng=2
@@ -189,5 +209,8 @@ xw21  ls2   pgnd  cparasitic c=3f
 xw22  ls3   pgnd  cparasitic c=3f
 xw23  ls4   pgnd  cparasitic c=3f
 xw24  ls5   pgnd  cparasitic c=3f
+xw25  on1   pgnd  cparasitic c=3f
+xw26  on5l  pgnd  cparasitic c=3f
+xw27  on5h  pgnd  cparasitic c=3f
 
 .ends power_stage
