@@ -14,7 +14,7 @@ xb2   pb    pb    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1  m=1
 * long-channel NMOS reference for the high-side sinks, also the low-side
 * cascode and pass gates
 xb3   nbs   pb    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1  m=1
-xb4   nbs   nbs   vss   vss   sg13_hv_nmos w=4u   l=16u   ng=1  m=1  $ quarter of xhs1
+xb4   nbs   nbs   vss   vss   sg13_hv_nmos w=4u   l=16u   ng=1  m=1  $ fifth of xhs1
 * long-channel PMOS reference for the low-side sources
 xb5   pbs   ibias vss   vss   sg13_hv_nmos w=2u   l=2u    ng=1  m=1
 xb6   pbs   pbs   vdda  vdda  sg13_hv_pmos w=6u   l=10u   ng=1  m=1  $ quarter of xls1
@@ -38,27 +38,30 @@ xcd4  nbs   vss   cap_cmim w=26u l=26u
 * High side: common-gate pair, trips when lx1 rises within about 1 mV of vin
 * ----------------------------------------------------------------------------
 * Pass devices, matched. xhpb follows lx1 through the inverter and opens
-* while lx1 is low, and xhqa, xhqb then keep 6 of the 8 uA in the pair. The
-* big devices so never lose their channel charge, which would otherwise be
-* drawn from gbh and blind the detector for tens of ns after each entry.
+* while lx1 is low, and xhqa, xhqb then keep 7.5 of the 10 uA in the pair.
+* The big devices so never lose their channel charge, which would otherwise
+* be drawn from gbh and blind the detector for tens of ns after each entry.
 xhpa  sa    vss   vin   vin   sg13_hv_pmos w=40u  l=0.5u  ng=4  m=1
 xhpb  sb    gpb   lx1   vin   sg13_hv_pmos w=40u  l=0.5u  ng=4  m=1
 xhia  gpb   lx1   vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  m=1
 xhib  gpb   lx1   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1  m=1
-xhqa  sa    pb    vdda  vdda  sg13_hv_pmos w=12u  l=2u    ng=1  m=1
-xhqb  sb    pb    vdda  vdda  sg13_hv_pmos w=12u  l=2u    ng=1  m=1
-* Built-in trip: the reference leg's full 8 uA through xhr. An IR trip stays
-* flat over temperature.
-xhr   sa    sr    vss   rppd  w=4u  l=1.3u  b=0
-* 400 um2 each for a 0.3 mV offset sigma, W/L 100 for gm/Id near 17 at 8 uA
-xha   ha    gbh   sr    vin   sg13_hv_pmos w=200u l=2u    ng=20 m=1
-xhb   hb    gbh   sb    vin   sg13_hv_pmos w=200u l=2u    ng=20 m=1
+xhqa  sa    pb    vdda  vdda  sg13_hv_pmos w=15u  l=2u    ng=1  m=1
+xhqb  sb    pb    vdda  vdda  sg13_hv_pmos w=15u  l=2u    ng=1  m=1
+* Built-in trip: the reference leg's full 10 uA through xhr. An IR trip
+* stays flat over temperature.
+xhr   sa    sr    vss   rppd  w=4u  l=1.04u b=0
+* 400 um2 each for a 0.3 mV offset sigma. L = 1 um (W/L 400) keeps the pair
+* in weak inversion, for more gm and less gate charge coupled into gbh when
+* lx1 steps, together 1.5 ns less delay at ss, 85 C than at L = 2 um.
+xha   ha    gbh   sr    vin   sg13_hv_pmos w=400u l=1u    ng=40 m=1
+xhb   hb    gbh   sb    vin   sg13_hv_pmos w=400u l=1u    ng=40 m=1
 * cascodes keep the pair's drain capacitance off gbh and oh
 xhc   gbh   gch   ha    vin   sg13_hv_pmos w=10u  l=0.5u  ng=2  m=1
 xhd   oh    gch   hb    vin   sg13_hv_pmos w=10u  l=0.5u  ng=2  m=1
-* 8 uA sinks, 256 um2 at 0.35 V overdrive: 0.1 mV of input offset
-xhs1  gbh   nbs   vss   vss   sg13_hv_nmos w=16u  l=16u   ng=2  m=1
-xhs2  oh    nbs   vss   vss   sg13_hv_nmos w=16u  l=16u   ng=2  m=1
+* 10 uA sinks, 320 um2: 0.1 mV of input offset. 10 uA rather than 8 uA
+* buys the last 0.45 ns of delay at ss, 85 C.
+xhs1  gbh   nbs   vss   vss   sg13_hv_nmos w=20u  l=16u   ng=2  m=1
+xhs2  oh    nbs   vss   vss   sg13_hv_nmos w=20u  l=16u   ng=2  m=1
 
 * Output clamps: xhk holds oh just below the switching point while the
 * current is forward, xhu stops it near 1 V on reverse current, so oh swings
@@ -66,11 +69,12 @@ xhs2  oh    nbs   vss   vss   sg13_hv_nmos w=16u  l=16u   ng=2  m=1
 xhk   vdda  glo   oh    vss   sg13_hv_nmos w=4u   l=0.5u  ng=1  m=1
 xhu   vss   vss   oh    vdda  sg13_hv_pmos w=1u   l=2u    ng=1  m=1
 
-* gain stage and inverter, 2 uA
+* Gain stage, 2 uA. A wider xh4 loads oh more than it gains, and was slower.
 xh4   sethb oh    vss   vss   sg13_hv_nmos w=2u   l=0.5u  ng=1  m=1
 xh5   sethb pb    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1  m=1
-xh6   seth  sethb vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  m=1
-xh7   seth  sethb vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1  m=1
+* inverter skewed high, so that seth rises early in sethb's slow fall
+xh6   seth  sethb vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1  m=1
+xh7   seth  sethb vdda  vdda  sg13_hv_pmos w=3u   l=0.4u  ng=1  m=1
 
 * ----------------------------------------------------------------------------
 * Low side: common-gate pair, trips when lx1 rises within about 1.5 mV of pgnd
@@ -79,22 +83,25 @@ xlpa  pa    nbs   pgnd  vss   sg13_hv_nmos w=40u  l=0.45u ng=4  m=1
 xlpb  rl    nbs   lx1   vss   sg13_hv_nmos w=40u  l=0.45u ng=4  m=1
 * built-in trip, 8 uA
 xlr   rl    sl    vss   rppd  w=4u  l=2.4u  b=0
-* 400 um2 each for a 0.4 mV offset sigma
-xla   la    gl    pa    vss   sg13_hv_nmos w=200u l=2u    ng=20 m=1
-xlb   lb    gl    sl    vss   sg13_hv_nmos w=200u l=2u    ng=20 m=1
+* 400 um2 each for a 0.4 mV offset sigma, at L = 1 um as on the high side
+xla   la    gl    pa    vss   sg13_hv_nmos w=400u l=1u    ng=40 m=1
+xlb   lb    gl    sl    vss   sg13_hv_nmos w=400u l=1u    ng=40 m=1
 xlc   gl    nbs   la    vss   sg13_hv_nmos w=10u  l=0.45u ng=2  m=1
 xld   ol    nbs   lb    vss   sg13_hv_nmos w=10u  l=0.45u ng=2  m=1
-* 8 uA sources, 240 um2
-xls1  gl    pbs   vdda  vdda  sg13_hv_pmos w=24u  l=10u   ng=2  m=1
-xls2  ol    pbs   vdda  vdda  sg13_hv_pmos w=24u  l=10u   ng=2  m=1
+* 8 uA sources, 240 um2, cascoded to keep their drain capacitance, a third
+* of ol's, off gl and ol
+xls1  gls   pbs   vdda  vdda  sg13_hv_pmos w=24u  l=10u   ng=2  m=1
+xls2  ols   pbs   vdda  vdda  sg13_hv_pmos w=24u  l=10u   ng=2  m=1
+xle1  gl    pbs   gls   vdda  sg13_hv_pmos w=16u  l=0.4u  ng=2  m=1
+xle2  ol    pbs   ols   vdda  sg13_hv_pmos w=16u  l=0.4u  ng=2  m=1
 
 xlk   vdda  glo   ol    vss   sg13_hv_nmos w=4u   l=0.5u  ng=1  m=1
 xlu   vss   vss   ol    vdda  sg13_hv_pmos w=1u   l=2u    ng=1  m=1
 
 xl4   setlb ol    vss   vss   sg13_hv_nmos w=2u   l=0.5u  ng=1  m=1
 xl5   setlb pb    vdda  vdda  sg13_hv_pmos w=4u   l=2u    ng=1  m=1
-xl6   setl  setlb vss   vss   sg13_hv_nmos w=1u   l=0.45u ng=1  m=1
-xl7   setl  setlb vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1  m=1
+xl6   setl  setlb vss   vss   sg13_hv_nmos w=0.5u l=0.45u ng=1  m=1
+xl7   setl  setlb vdda  vdda  sg13_hv_pmos w=3u   l=0.4u  ng=1  m=1
 
 * ----------------------------------------------------------------------------
 * Latches
