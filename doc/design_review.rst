@@ -478,6 +478,75 @@ fix.
    the scan's top load sat on the boundary. The scan now runs to 30 mA
    (18, 22, 26 and 30 mA).
 
+4.29 Truncation tolerance of the converter decks
+   ngspice sets trtol to 1 in any deck that holds XSPICE devices, where 7
+   is its usual value, unless the variable xtrtol is set. A 20-cycle run of
+   balanced at tt (schematic with the extracted core, outside CI) holds
+   23,689 accepted and 4,532 rejected points at trtol 1. 44 % of its steps
+   are shorter than 100 ps and span 3 % of the time, and each of the four
+   phase changes of a cycle takes 100 to 170 points. A profile of a 4-cycle
+   run of the deck spent 45 % of its time in the PSP model, 13 % in the
+   maths library that the model calls and 35 % in ngspice itself.
+
+   In 12-cycle runs of that deck, run side by side on a loaded machine,
+   xtrtol = 7 cut the Newton iterations from 54,996 to 41,437 and the
+   analysis time by 29 %, and xtrtol = 3 cut them to 45,495. In the next
+   whole sign-off run balanced at ss_cold stopped at 2.50 us with 'timestep
+   too small' at vsup, in the dead time at the start of phase 4, while lx1
+   fell through zero onto SW2's body diode. With xtrtol = 3 the same deck
+   stopped at 3.05 us at the same kind of edge, with xtrtol = 2 it ran on,
+   and the tt deck with xtrtol = 7 stopped there too once the largest step
+   was 1.25 ns or 2 ns. After the first failed Newton solve at such an edge
+   every shorter retry failed as well, down to a step of 1e-21 s. trtol
+   stays at 1. The KLU solver with xtrtol = 7 ran the tt deck in a quarter
+   less time again, but its outputs never reached the gate-oxide levels of
+   the other runs (1.84 V against 3.06 V), so it is not used.
+
+   The run length is cut where the specification leaves it to the bench.
+   case1 and case2 keep their 100 cycles for the peak rows. balanced and
+   load_step run 80 cycles, with the reference step at cycle 50 and the
+   load step at cycle 40, and the boundary scan runs at 18, 24 and 30 mA.
+   This takes 140 of the 1,700 converter cycles out of a sign-off run.
+
+4.30 Zero-current detector delay at ss, 85 C
+   At 5 mV overdrive the detector of 4.23 to 4.25 took 11.7 ns (zh) and
+   10.3 ns (zl) at ss_hot against the plan's 10 ns (zcd_timing,
+   schematic), and zh took up to 11.4 ns at the hot crossed corners. Most
+   of the delay is the slew of each output node across the clamp's gap of
+   0.1 to 0.2 V at about 25 mV/ns. On the high side the gate capacitance of
+   xhb also lifted gbh by 2.7 mV on a 9.2 mV step of sb, and gbh took about
+   18 ns to settle, which halved the overdrive. The pairs keep their
+   400 um2 at a length of 1 um in place of 2 um, where they have more gm
+   and couple less charge into gbh. The set inverters are skewed high, the
+   low-side current sources are cascoded, and the high-side pair runs at
+   10 uA in place of 8 uA. zh now takes at most 9.50 ns and zl 9.65 ns
+   over the four corners and the five crossed corners, and the detectors
+   draw 51.4 uA at tt against 45.9 uA. The blind time of 4.25 fell from
+   6.1 to 1.2 ns at ss_hot. The clamp's gap was kept, because a smaller gap
+   moves zh's trip towards forward current and zh's arming margin is the
+   tightest zcd_trip row (0.69 mA at ss_cold over 30 samples, from
+   0.96 mA).
+
+4.31 Dead times outside 2 to 4 ns
+   Each switch turned on after an RC delay started by its own enable, so
+   its dead time was the RC plus the incoming chain's turn-on less the
+   outgoing chain's turn-off. The RC follows only the passives corner, and
+   where the two switches sit in different driver domains (SW3 on VDRV,
+   SW4 and SW5 on VOUTB) the turn-off of one does not cancel the turn-on
+   of the other. power_switching gave 1.92 ns (ff_hot) to 4.66 ns (SW3 at
+   ss_hot), and 1.45 ns before SW4 at ss_cold_bcs, against the plan's 2 to
+   4 ns. Each delay capacitor is now held at ground by an NMOS gated from
+   the gates of the switches that its switch follows (through an inverter
+   where that gate is a PMOS one), so the dead time starts when the
+   outgoing gate has really turned off, and a short rppd delay of 0.35 to
+   1.5 ns follows, sized against the incoming driver chain. The dead times
+   are now 2.06 to 3.93 ns over the four corners and the five crossed
+   corners. A first form also put a PMOS gated by the other switch's gate
+   in series with each pull-up to save the current that the held delay
+   draws for a few nanoseconds. It conducted fully only once the outgoing
+   gate was near ground and stretched the dead time to 5.6 ns at ss_hot,
+   so it was taken out.
+
 5 Findings of the review of the first circuit
 ---------------------------------------------
 
