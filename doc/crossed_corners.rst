@@ -365,8 +365,9 @@ below, from its extracted netlist.
 -------------
 
 Every row holds at every crossing, the freewheeling core's included. Two
-budgets of the plan are missed, both already at the locked corners, and both
-stand in the pending list.
+budgets of the plan were missed, both already at the locked corners. Both
+were repaired afterwards (section 4), and the paragraphs below describe the
+design that the table above was run on.
 
 The dead time before SW4 turns on falls to 1.45 ns at ss_cold_bcs and 1.63 ns
 at ss_hot_bcs, against the plan's 2 to 4 ns. SW3's turn-off runs in the 1.6 V
@@ -394,3 +395,97 @@ passives, because vps is read across an rppd. The current loop sets vc so that
 the freewheeling current holds, whatever the gain, and the vc clamp then sits
 between 98 and 125 mA, above the peaks of 54 to 87 mA that the load points
 need.
+
+4 Repairs
+---------
+
+The turn-on delays of the power stage now wait on the gates of the switches
+that they follow, and the zero-current detector's pairs are shorter and its
+high side runs at 10 uA (design review 4.31 and 4.30). Both blocks were run
+again at the four locked corners and the five crossings, outside CI, with the
+commands of section 1 (power_switching and zcd_timing on the schematic,
+zcd_trip with 30 mismatch samples). The converter benches were not run at the
+crossings. The table below gives the dead times and the detector delays after
+the repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 18
+
+   * - Corner
+     - Dead times, ns
+     - zh delay, ns
+     - zl delay, ns
+   * - tt
+     - 2.52 to 3.01
+     - 7.41
+     - 7.43
+   * - ss_cold
+     - 2.83 to 3.53
+     - 7.58
+     - 7.50
+   * - ss_hot
+     - 3.30 to 3.93
+     - 9.50
+     - 9.65
+   * - ff_hot
+     - 2.06 to 2.76
+     - 8.33
+     - 8.41
+   * - ss_cold_2v0
+     - 2.43 to 3.38
+     - 6.99
+     - 6.89
+   * - ff_hot_1v6
+     - 2.44 to 3.04
+     - 8.57
+     - 8.58
+   * - ss_cold_bcs
+     - 2.39 to 3.23
+     - 7.39
+     - 7.33
+   * - ss_hot_bcs
+     - 2.76 to 3.63
+     - 9.26
+     - 9.42
+   * - ff_hot_wcs
+     - 2.29 to 3.46
+     - 8.54
+     - 8.60
+
+Every dead time is within the plan's 2 to 4 ns and every delay within its
+10 ns. power_switching's second transient, which reads the drive charge with
+the inductor opened, stops at its first time point at ss_hot and ss_hot_bcs
+with the held delay of SW1 (design review 4.31), so no drive charge is given
+there. The zero-current rows over 30 mismatch samples after the repair are
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Row
+     - Limit, mA
+     - Locked, worst
+     - Crossed, worst
+   * - zh_trip_current
+     - at least 0
+     - 0.74 at ss_hot
+     - 0.53 at ss_hot_bcs
+   * - zh_arming_margin
+     - at least 0
+     - 0.69 at ss_cold
+     - 0.02 at ff_hot_1v6
+   * - zh_restart_margin
+     - at least 0
+     - 3.40 at ss_cold
+     - 3.40 at ff_hot_1v6
+   * - zl_trip_current
+     - 0 to 10
+     - 1.10 to 5.72
+     - 0.74 to 7.96
+
+Every row still holds. zh's arming margin at ff_hot_1v6 fell from 0.26 to
+0.02 mA in its worst sample (sample 4), where zh's trip reaches 3.38 mA
+against the 3.40 mA that the phase 1 slope at 1.6 V gives at arming. The
+trip resistor made of SW1 units that section 3 names would widen it.

@@ -547,6 +547,18 @@ fix.
    gate was near ground and stretched the dead time to 5.6 ns at ss_hot,
    so it was taken out.
 
+   With SW1's delay held by g2 (xh1a), the drive-charge transient of
+   power_switching, which opens the inductor through 1 GOhm, stops at its
+   first time point at ss_hot and ss_hot_bcs ('timestep too small' at the
+   inductor's branch), while the dead-time transient runs at every corner.
+   A copy of that deck without xh1a runs. Other solver settings, a 1 kOhm
+   across the opened inductor and 1 MOhm on lx1 and lx2 did not cure it,
+   and the cause is not found. The converter benches ran at every corner
+   with xh1a (the CI run of commit 5f68f5a). SW1 meets 2 to 4 ns with its
+   plain delay (2.17 to 3.86 ns at the locked corners), so the next step is
+   to take xh1a out and run the converter benches again. The miss stands in
+   the pending list.
+
 5 Findings of the review of the first circuit
 ---------------------------------------------
 
