@@ -496,9 +496,9 @@ fix.
    fell through zero onto SW2's body diode. With xtrtol = 3 the same deck
    stopped at 3.05 us at the same kind of edge, with xtrtol = 2 it ran on,
    and the tt deck with xtrtol = 7 stopped there too once the largest step
-   was 1.25 ns or 2 ns. After the first failed Newton solve at such an edge
-   every shorter retry failed as well, down to a step of 1e-21 s. trtol
-   stays at 1. The KLU solver with xtrtol = 7 ran the tt deck in a quarter
+   was 1.25 ns or 2 ns. At each of these edges ngspice cut the step from
+   about 0.3 ns down to 1e-21 s without finding a solution. trtol stays
+   at 1. The KLU solver with xtrtol = 7 ran the tt deck in a quarter
    less time again, but its outputs never reached the gate-oxide levels of
    the other runs (1.84 V against 3.06 V), so it is not used.
 
