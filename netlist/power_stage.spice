@@ -28,16 +28,14 @@ xl1b  ls1   en1b  pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
 xl1c  ls1b  ls1   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 xl1d  ls1   ls1b  vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 
-* turn-on delay, held until SW2 is off
-* Each delay is held at ground until the gates of the switches that it follows
-* are below an NMOS threshold, so the dead time follows their turn-off at every
-* corner and the resistor adds only a short fixed part. While a held gate is
-* still high, the resistor's current flows into the hold device.
+* turn-on delay
+* SW1 keeps a plain RC delay, which holds 2 to 4 ns after SW2 at every corner.
+* A hold on g2, as on the other delays, stopped the drive-charge run of
+* power_switching at its first time step at ss_hot.
 xd1p  r1    ls1b  vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1         $ small beside the resistor
-xr1   r1    dl1   pgnd  rppd  w=0.5u l=9.5u                            $ 5.1 kOhm, 0.35 ns
+xr1   r1    dl1   pgnd  rppd  w=0.5u l=38u                              $ 19.7 kOhm, 2.8 ns
 xc1   dl1   pgnd  cap_cmim    w=8u   l=8u
 xd1n  dl1   ls1b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
-xh1a  dl1   g2    pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1         $ holds dl1 well below the trip
 
 * dead-time gate
 xn1a  n1    ls1   vdrv  vdrv  sg13_hv_pmos w=12u  l=0.4u  ng=2         $ turn-off path
@@ -67,13 +65,17 @@ xl2c  ls2b  ls2   vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 xl2d  ls2   ls2b  vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 
 * turn-on delay, held until SW1 is off
+* Each held delay stays at ground until the gates of the switches that it
+* follows are below an NMOS threshold, so the dead time follows their turn-off
+* at every corner and the resistor adds only a short fixed part. While a held
+* gate is still high, the resistor's current flows into the hold device.
 xe2p  on1   g1    vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 xe2n  on1   g1    pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
 xd2p  r2    ls2b  vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1
-xr2   r2    dl2   pgnd  rppd  w=0.5u l=10.5u                           $ 5.6 kOhm, 0.4 ns
+xr2   r2    dl2   pgnd  rppd  w=0.5u l=10.5u                            $ 5.6 kOhm, 0.4 ns
 xc2   dl2   pgnd  cap_cmim    w=8u   l=8u
 xd2n  dl2   ls2b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
-xh2a  dl2   on1   pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
+xh2a  dl2   on1   pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1         $ holds dl2 well below the trip
 
 xn2a  n2    ls2   vdrv  vdrv  sg13_hv_pmos w=8u   l=0.4u  ng=2
 xn2b  n2    dl2   vdrv  vdrv  sg13_hv_pmos w=6u   l=0.4u  ng=1
@@ -102,7 +104,7 @@ xl3d  ls3   ls3b  vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1
 xe3p  on5l  g5    vdda  vdda  sg13_hv_pmos w=1u   l=0.4u  ng=1         $ off with g5 above vdda
 xe3n  on5l  g5    pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
 xd3p  r3    ls3b  vdda  vdda  sg13_hv_pmos w=4u   l=0.4u  ng=1
-xr3   r3    dl3   pgnd  rppd  w=0.5u l=12.5u                           $ 6.6 kOhm, 0.45 ns
+xr3   r3    dl3   pgnd  rppd  w=0.5u l=12.5u                            $ 6.6 kOhm, 0.45 ns
 xc3   dl3   pgnd  cap_cmim    w=8u   l=8u
 xd3n  dl3   ls3b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
 xh3a  dl3   g4    pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
@@ -135,7 +137,7 @@ xl4d  ls4   ls4b  voutb voutb sg13_hv_pmos w=0.5u l=1u    ng=1
 xe4p  on5h  g5    voutb voutb sg13_hv_pmos w=1u   l=0.4u  ng=1
 xe4n  on5h  g5    pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
 xd4p  r4    ls4b  voutb voutb sg13_hv_pmos w=4u   l=0.4u  ng=1
-xr4   r4    dl4   pgnd  rppd  w=0.5u l=41u                             $ 21 kOhm, 1.5 ns, short chain
+xr4   r4    dl4   pgnd  rppd  w=0.5u l=41u                              $ 21 kOhm, 1.5 ns, short chain
 xc4   dl4   pgnd  cap_cmim    w=8u   l=8u
 xd4n  dl4   ls4b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
 xh4a  dl4   g3    pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
@@ -166,7 +168,7 @@ xl5d  ls5   ls5b  voutb voutb sg13_hv_pmos w=0.5u l=1u    ng=1
 
 * turn-on delay, held until SW3 and SW4 are off
 xd5p  r5    ls5b  voutb voutb sg13_hv_pmos w=4u   l=0.4u  ng=1
-xr5   r5    dl5   pgnd  rppd  w=0.5u l=22.5u                           $ 12 kOhm, 0.8 ns
+xr5   r5    dl5   pgnd  rppd  w=0.5u l=22.5u                            $ 12 kOhm, 0.8 ns
 xc5   dl5   pgnd  cap_cmim    w=8u   l=8u
 xd5n  dl5   ls5b  pgnd  pgnd  sg13_hv_nmos w=1u   l=0.45u ng=1
 xh5a  dl5   g3    pgnd  pgnd  sg13_hv_nmos w=4u   l=0.45u ng=1
