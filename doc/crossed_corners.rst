@@ -399,7 +399,7 @@ need.
 4 Repairs
 ---------
 
-The turn-on delays of the power stage now wait on the gates of the switches
+The turn-on delays of SW2 to SW5 now wait on the gates of the switches
 that they follow, and the zero-current detector's pairs are shorter and its
 high side runs at 10 uA (design review 4.31 and 4.30). Both blocks were run
 again at the four locked corners and the five crossings, outside CI, with the
@@ -454,10 +454,10 @@ the repairs.
      - 8.60
 
 Every dead time is within the plan's 2 to 4 ns and every delay within its
-10 ns. power_switching's second transient, which reads the drive charge with
-the inductor opened, stops at its first time point at ss_hot and ss_hot_bcs
-with the held delay of SW1 (design review 4.31), so no drive charge is given
-there. The zero-current rows over 30 mismatch samples after the repair are
+10 ns. These dead times are those of the landed power stage, in which SW1
+keeps its plain RC delay and SW2 to SW5 wait on the outgoing gates (design
+review 4.31); power_switching's drive-charge transient runs at all nine
+corners on it. The zero-current rows over 30 mismatch samples after the repair are
 given below.
 
 .. list-table::

@@ -535,11 +535,12 @@ fix.
    SW4 and SW5 on VOUTB) the turn-off of one does not cancel the turn-on
    of the other. power_switching gave 1.92 ns (ff_hot) to 4.66 ns (SW3 at
    ss_hot), and 1.45 ns before SW4 at ss_cold_bcs, against the plan's 2 to
-   4 ns. Each delay capacitor is now held at ground by an NMOS gated from
-   the gates of the switches that its switch follows (through an inverter
-   where that gate is a PMOS one), so the dead time starts when the
-   outgoing gate has really turned off, and a short rppd delay of 0.35 to
-   1.5 ns follows, sized against the incoming driver chain. The dead times
+   4 ns. The delay capacitors of SW2 to SW5 are now held at ground by an
+   NMOS gated from the gates of the switches that its switch follows
+   (through an inverter where that gate is a PMOS one), so the dead time
+   starts when the outgoing gate has really turned off, and a short rppd
+   delay of 0.4 to 1.5 ns follows, sized against the incoming driver
+   chain. The dead times
    are now 2.06 to 3.93 ns over the four corners and the five crossed
    corners. A first form also put a PMOS gated by the other switch's gate
    in series with each pull-up to save the current that the held delay
@@ -548,16 +549,22 @@ fix.
    so it was taken out.
 
    With SW1's delay held by g2 (xh1a), the drive-charge transient of
-   power_switching, which opens the inductor through 1 GOhm, stops at its
+   power_switching, which opens the inductor through 1 GOhm, stopped at its
    first time point at ss_hot and ss_hot_bcs ('timestep too small' at the
-   inductor's branch), while the dead-time transient runs at every corner.
-   A copy of that deck without xh1a runs. Other solver settings, a 1 kOhm
+   inductor's branch), while the dead-time transient ran at every corner.
+   A copy of that deck without xh1a ran. Other solver settings, a 1 kOhm
    across the opened inductor and 1 MOhm on lx1 and lx2 did not cure it,
-   and the cause is not found. The converter benches ran at every corner
-   with xh1a (the CI run of commit 5f68f5a). SW1 meets 2 to 4 ns with its
-   plain delay (2.17 to 3.86 ns at the locked corners), so the next step is
-   to take xh1a out and run the converter benches again. The miss stands in
-   the pending list.
+   and the cause was not found. SW1 meets 2 to 4 ns with its plain delay
+   (2.17 to 3.86 ns at the locked corners, power_switching on the
+   schematic), so xh1a was taken out and SW1's resistor lengthened to
+   19.7 kOhm; SW2 still waits on SW1's gate. power_switching without xh1a
+   gives a drive charge at all nine corners and dead times of 2.06 to
+   3.93 ns. Six converter runs of this version with the sign-off decks of
+   commit 5f68f5a, made outside CI (case2 at tt, ss_cold, ss_hot and
+   ff_hot, case1 and balanced at ss_hot), ended without error, with
+   phase_faults 0, output errors of at most 0.36 % and gate-oxide voltages
+   of at most 3.05 V. The sign-off run that the README names ran this
+   version whole.
 
 5 Findings of the review of the first circuit
 ---------------------------------------------
