@@ -314,6 +314,16 @@ fix.
    peak of a cycle that starts from the 40 to 60 mA left by phase 4. The row
    stays in the pending list with its best figures.
 
+   The CI run of commit 1bb58a2 (schematic with the extracted core) gives
+   7.4 % at tt, 11.2 % at ss_cold, 7.9 % at ss_hot and 17.5 % at ff_hot.
+   Its saved nodes, read cycle by cycle over the window, show a second
+   pattern at ff_hot: the least current of a cycle climbs from 0 to 43 mA
+   over eight cycles while the peak rises from 64 to 78 mA, then one cycle
+   runs phases 1, 3 and 4 with no phase 2, and its peak falls by 12.4 mA
+   against a mean of 70.7 mA. The pattern repeats every ten cycles. At
+   ss_cold the least current of a cycle wanders between 0 and 42 mA and the
+   largest step is 6.4 mA against a mean of 57.5 mA.
+
 4.15 Missed peak in case1 at ff_hot
    In cycle 53 of case1 at ff_hot 2-1 ran to its time-out and the inductor
    peak reached 169 mA where the cycles before peaked at 56 mA; the freewheel
