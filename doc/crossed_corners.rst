@@ -457,8 +457,8 @@ Every dead time is within the plan's 2 to 4 ns and every delay within its
 10 ns. These dead times are those of the landed power stage, in which SW1
 keeps its plain RC delay and SW2 to SW5 wait on the outgoing gates (design
 review 4.31); power_switching's drive-charge transient runs at all nine
-corners on it. The zero-current rows over 30 mismatch samples after the repair are
-given below.
+corners on it. The zero-current rows over 30 mismatch samples after the
+repair are given below.
 
 .. list-table::
    :header-rows: 1

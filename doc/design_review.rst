@@ -550,11 +550,10 @@ fix.
    (through an inverter where that gate is a PMOS one), so the dead time
    starts when the outgoing gate has really turned off, and a short rppd
    delay of 0.4 to 1.5 ns follows, sized against the incoming driver
-   chain. The dead times
-   are now 2.06 to 3.93 ns over the four corners and the five crossed
-   corners. A first form also put a PMOS gated by the other switch's gate
-   in series with each pull-up to save the current that the held delay
-   draws for a few nanoseconds. It conducted fully only once the outgoing
+   chain. The dead times are now 2.06 to 3.93 ns over the four corners and
+   the five crossed corners. A first form also put a PMOS gated by the
+   other switch's gate in series with each pull-up to save the current
+   that the held delay draws for a few nanoseconds. It conducted fully only once the outgoing
    gate was near ground and stretched the dead time to 5.6 ns at ss_hot,
    so it was taken out.
 
