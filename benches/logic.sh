@@ -49,6 +49,12 @@ for entry in "${scenarios[@]}"; do
   failures=$((failures + f))
   unknowns=$((unknowns + u))
 done
+least=$(sed -n 's/^e3_least_ma = \(-\{0,1\}[0-9.]*\)$/\1/p' "$out/directed.log")
+if [ -z "$least" ]; then
+  echo "Error: the directed scenario gave no e3_least_ma; see $out/directed.log"
+  exit 1
+fi
 echo "scenarios = ${#scenarios[@]}"
+echo "e3_least_ma = $least"
 echo "failures = $failures"
 echo "unknown_outputs = $unknowns"

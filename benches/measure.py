@@ -182,10 +182,11 @@ EVENT_ENDS = {"pk": (1, 2), "a_ok": (1, 3), "b_ok": (4,), "zh": (1, 4), "zl": (3
 EVENT_ARMS = {"pk": "arm_pk", "a_ok": "arm_a", "b_ok": "arm_b", "zh": "arm_zh", "zl": "arm_zl"}
 EVENT_GRACE = 4e-9
 
-# arm_zh joins zh's arm for phase 1 and its arm for phase 3. The phase 3 arm
-# rises three clocks into phase 3 at the earliest, and until then a high
-# arm_zh is the phase 1 arm, which stays up until the phase register has
-# left phase 1 and does not end phase 3.
+# arm_zh joins zh's arm for phase 1 and its arm for phase 3. A zh that ended
+# phase 1 stays latched on the phase 1 arm until the phase register has left
+# phase 1, up to three clocks into a phase 3 that follows a short 2-1, and
+# does not end phase 3. Only a latch already set when the phase began is
+# excused, because the phase 3 arm may rise within phase 3's first clock.
 EVENT_LATE_ARMS = {("zh", 4): 3}
 
 # Phases in which each zero-current detector may set while armed: zh ends
@@ -238,10 +239,13 @@ def phase_fault_times(time, code, enables, start, events=None):
         latch = np.asarray(latch, dtype=bool)
         arm = np.asarray(arm, dtype=bool)
         ends = np.isin(code, EVENT_ENDS[name])
+        held = latch & arm
+        rose = held & ~np.concatenate(([False], held[:-1]))
+        held_since = time[np.maximum.accumulate(np.where(rose, np.arange(len(held)), 0))]
         for (event, value), clocks in EVENT_LATE_ARMS.items():
             if event == name:
-                ends &= (code != value) | (time - run_start >= clocks * CLOCK)
-        for value, begin, end in runs(time, (latch & arm & ends).astype(int)):
+                ends &= (code != value) | (time - run_start >= clocks * CLOCK) | (held_since >= run_start)
+        for value, begin, end in runs(time, (held & ends).astype(int)):
             if value and end - begin > EVENT_GRACE and begin >= start - GLITCH:
                 faults.append(begin)
         if name in ZERO_PHASES:

@@ -148,8 +148,9 @@ module sequencer (
   // after this edge: a change since the last edge, or one that this edge
   // makes on a time-out or at the cycle start, restarts the count. An arm so
   // comes three clocks after a clocked entry and three to four clocks after
-  // an event, where the register alone gave five to six.
-  logic [2:0] live_q, live_after;
+  // an event, where the register alone gave five to six. zh's phase 3 arm
+  // is the exception below.
+  logic [2:0] live, live_q, live_after;
   logic [1:0] live_dwell, live_dwell_next;
   logic [6:0] event_after;
   walk_t      after_walk;
@@ -203,7 +204,20 @@ module sequencer (
     // is not reset and SW2 stays open at zero current.
     blanked = live_dwell_next != ZERO_BLANKING;
     arm_next[ZH1]  = phase_next == P1  && (arm_q[ZH1]  || (phase_q == P1  && live_after == P1  && !blanked));
-    arm_next[ZH3]  = phase_next == P3  && (arm_q[ZH3]  || (phase_q == P3  && live_after == P3  && !blanked));
+
+    // zh's phase 3 arm does not wait out that blanking, because a phase 3
+    // entered late in a 2-2 drain crosses zero within about two clocks. From
+    // 2-1 LX1 does not move, so the arm rises with the entry. From 2-2 only
+    // the dead time and the detector's recovery need covering, so it rises
+    // on the first edge at which the live phase is already phase 3. It may
+    // rise while the register still holds 2-1 or 2-2, and holds through them.
+    // zh's phase 1 arm must have been down for a whole clock first, because
+    // a zh latched on it is reset only then, and while the register holds
+    // phase 1 both walks would read zh as the end of phase 1. After a direct
+    // entry from phase 1, where SW1 also stays on, the arm so waits two to
+    // four clocks for the register, which costs nothing at the peak.
+    arm_next[ZH3]  = (phase_next == P21 || phase_next == P22 || phase_next == P3)
+                     && (arm_q[ZH3] || (live_after == P3 && (live == P3 || live == P21) && !arm_q[ZH1]));
     arm_next[ZL22] = phase_next == P22 && (arm_q[ZL22] || (phase_q == P22 && live_after == P22 && !blanked));
     arm_next[ZL4]  = phase_next == P4  && (arm_q[ZL4]  || (phase_q == P4  && live_after == P4  && !blanked)
                                            || (arm_q[ZL22] && zl));
@@ -243,7 +257,6 @@ module sequencer (
   assign event_live = {pk, a_ok, b_ok, zh, zh, zl, zl} & arm_q;
 
   walk_t live_walk;
-  logic [2:0] live;
   assign live_walk = walk(phase_q, last_p22, event_live, t1, t2, t2, t3);
   assign live = live_walk.phase;
 

@@ -338,15 +338,36 @@ class PhaseFaults(unittest.TestCase):
         self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"b_ok": (latch, arm)}), 1)
 
     def test_zh_in_phase_3_counts_after_its_own_arm(self):
-        # zh stays latched on the phase 1 arm for two clocks into phase 3, which is
-        # no fault; latched on the phase 3 arm it must end phase 3 at once
-        time, code, enables = phase_sequence(legal_cycle() + [(1, 6), (2, 8), (4, 10), (5, 8)] + legal_cycle())
-        phase_3 = self.start + PERIOD + 14 * measure.CLOCK
+        # zh ends phase 1, 2-1 lasts a clock, and zh stays latched on the phase 1
+        # arm for two clocks into phase 3, which is no fault; latched on the phase
+        # 3 arm it must end phase 3 at once
+        time, code, enables = phase_sequence(legal_cycle() + [(1, 6), (2, 1), (4, 10), (5, 15)] + legal_cycle())
+        phase_3 = self.start + PERIOD + 7 * measure.CLOCK
         edges = measure.cycle_edges(self.start, 0, 3)
-        early = self.event_lines(time, phase_3, phase_3 + 2 * measure.CLOCK)
+        early = self.event_lines(time, phase_3 - measure.CLOCK - 2e-9, phase_3 + 2 * measure.CLOCK)
         late = self.event_lines(time, phase_3 + 4 * measure.CLOCK, phase_3 + 6 * measure.CLOCK)
         self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": early}), 0)
         self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": late}), 1)
+        # held on from phase 1 past three clocks of phase 3, it counts from there
+        long = self.event_lines(time, phase_3 - measure.CLOCK - 2e-9, phase_3 + 4 * measure.CLOCK)
+        times = measure.phase_fault_times(time, code, enables, self.start, {"zh": long})
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": long}), 1)
+        self.assertAlmostEqual(times[0], phase_3 + 3 * measure.CLOCK, delta=0.5e-9)
+
+    def test_zh_set_early_in_phase_3_counts(self):
+        # the phase 3 arm may rise on phase 3's first edge, so a zh that sets a
+        # clock into phase 3 and is not taken counts from its rise
+        time, code, enables = phase_sequence(legal_cycle() + [(1, 6), (3, 8), (4, 10), (5, 8)] + legal_cycle())
+        phase_3 = self.start + PERIOD + 14 * measure.CLOCK
+        edges = measure.cycle_edges(self.start, 0, 3)
+        lost = self.event_lines(time, phase_3 + measure.CLOCK, phase_3 + 2.5 * measure.CLOCK)
+        times = measure.phase_fault_times(time, code, enables, self.start, {"zh": lost})
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": lost}), 1)
+        self.assertAlmostEqual(times[0], phase_3 + measure.CLOCK, delta=0.5e-9)
+        # taken within a bridge edge it is no fault
+        time, code, enables = phase_sequence(legal_cycle() + [(1, 6), (3, 8), (4, 1), (5, 17)] + legal_cycle())
+        taken = self.event_lines(time, phase_3 + measure.CLOCK - 1e-9, phase_3 + 3 * measure.CLOCK)
+        self.assertEqual(measure.phase_faults(time, code, enables, self.start, edges, {"zh": taken}), 0)
 
     def test_zh_set_after_phase_1_has_ended(self):
         # pk ends phase 1 into 2-2, and an armed zh that sets 8 ns later
