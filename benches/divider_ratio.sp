@@ -166,5 +166,11 @@ echo "step_min_boost_pct = $&sbmin"
 echo "step_max_boost_pct = $&sbmax"
 echo "istring_buck_ua = $ia"
 echo "istring_boost_ua = $ib"
+
+* code 4 against the nominal 1/3 and 2/15
+let ea = (ra[4]*3 - 1)*100
+let eb = (rb[4]*7.5 - 1)*100
+echo "ratio_error_code4_buck_pct = $&ea"
+echo "ratio_error_code4_boost_pct = $&eb"
 .endc
 .end
