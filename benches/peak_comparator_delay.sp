@@ -47,7 +47,7 @@ varm2 arm   arm1  pwl(0 0 50n 0 50.5n {kb*voa} 150n {kb*voa} 150.5n 0
 .save v(vps) v(vc) v(pk) v(arm) v(voa) i(vmeas)
 
 * ----------------------------------------------------------------------------
-* Runs: offset ramp, then events, at three vc levels
+* Runs: offset ramp, then events, from vc = 0.1 V to above the clamp
 * ----------------------------------------------------------------------------
 .control
 set delay = 0
@@ -59,7 +59,7 @@ set offmin = 1e3
 set offmax = -1e3
 set off30 = 0
 set idd = 0
-foreach cm 0.1 0.3 0.44
+foreach cm 0.1 0.3 0.44 0.5
   alterparam vcm = $cm
   alterparam ka = 1
   alterparam kb = 0
