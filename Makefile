@@ -91,7 +91,7 @@ layout-png: $(LAYOUT)
 # Simulation and tests
 # ----------------------------------------------------------------------------
 sim: $(COSIM) layout
-	signoff sim signoff/tandem.toml balanced --corner tt
+	scripts/sim.sh
 
 unit: $(COSIM) $(COSIM_STOCK)
 	python3 -m unittest discover -s tests -p "test_*.py" -v

@@ -11,11 +11,15 @@
 
 * A switching run needs no tighter tolerance than this. With the default
 * charge tolerance the gate charge of the power switches forces steps that
-* double the run time and move the inductor peak by less than 1 mA. Each
-* deck sets tran_step, the largest step, to 1 ns: the bridges pass an event
-* to the sequencer at the first timepoint past its threshold, so a longer
-* step adds up to its own length of jitter to every phase.
+* double the run time and move the inductor peak by less than 1 mA.
 .option reltol=1e-3 chgtol=1e-12
+
+* Each deck sets tran_step, its largest step. The bridges pass an event to
+* the sequencer at the first timepoint past its threshold, so the step adds
+* jitter to every phase end, which the freewheel loop carries into the next
+* peaks. Decks with a peak or loop row keep 1 ns, the others take 4 ns
+* (design review 4.32).
+.param progress = 0
 
 * ----------------------------------------------------------------------------
 * Reference and trims (both passes)

@@ -3,8 +3,14 @@
 * ============================================================================
 .csparam t_end = {t_end}
 .csparam tran_step = {tran_step}
+.csparam progress = {progress}
 
 .control
+* ngspice lowers the truncation tolerance to 1 in any deck that holds XSPICE
+* devices. Its usual 7 halves the timepoints of a converter run and moves no
+* figure beyond its tolerance (design review 4.32).
+set xtrtol = 7
+
 * pass 1: trip points
 tran 1n $&ramp_time
 meas tran t_trip_a when v(rep_oka)=0.6 rise=1
@@ -26,7 +32,21 @@ save v(vouta) v(voutb) v(capa) v(capb) i(vm_il) v(vsup2) i(vm_in) i(vm_la) i(vm_
 +    v(xdut.en1) v(xdut.en2) v(xdut.en3) v(xdut.en4) v(xdut.en5) v(xdut.p4)
 +    v(xdut.pk) v(xdut.a_ok) v(xdut.b_ok) v(xdut.zh) v(xdut.zl) v(xdut.vps) v(xdut.vc)
 +    v(xdut.arm_pk) v(xdut.arm_a) v(xdut.arm_b) v(xdut.arm_zh) v(xdut.arm_zl)
-tran $&tran_step $&t_end
+if progress
+  stop when time > 650n
+  tran $&tran_step $&t_end
+  let cycle_done = 1
+  while time[length(time)-1] < t_end - 1n
+    echo "progress: cycle $&cycle_done"
+    let next_stop = time[length(time)-1] + 500n
+    delete all
+    stop when time > $&next_stop
+    resume
+    let cycle_done = cycle_done + 1
+  end
+else
+  tran $&tran_step $&t_end
+end
 rusage time
 
 * waveform for the figures
@@ -62,7 +82,8 @@ let i_voa = i(vm_voa)
 let i_sensa = i(vm_sa)
 let i_sensb = i(vm_sb)
 let vsup = v(vsup2)
-write converter.raw il vouta voutb pin pouta poutb stored ph2 ph1 ph0 en1 en2 en3 en4 en5 p4 pk a_ok b_ok zh zl arm_pk arm_a arm_b arm_zh arm_zl vps vc i_vdda i_vins i_voa i_sensa i_sensb vsup
+let vlx1 = v(lx1)
+write converter.raw il vouta voutb pin pouta poutb stored ph2 ph1 ph0 en1 en2 en3 en4 en5 p4 pk a_ok b_ok zh zl arm_pk arm_a arm_b arm_zh arm_zl vps vc i_vdda i_vins i_voa i_sensa i_sensb vsup vlx1
 
 * gate oxide of every power device, gate to source, drain and bulk
 * (the elementwise larger of a and b is (a + b + |a - b|)/2)

@@ -64,7 +64,7 @@ def converter_parameters(load_a, load_b, cycles, trima=None, trimb=None):
     parameters = {
         "load_a": f"{load_a}m", "load_a2": f"{load_a}m", "t_step": 1, "load_b": f"{load_b}m",
         "iref": "15u", "iref_step": 1, "t_iref": 1, "va0": 1.2, "vb0": 3.0,
-        "t_end": f"{{150n + {cycles}*500n + 100n}}", "tran_step": "1n",
+        "t_end": f"{{150n + {cycles}*500n + 100n}}", "tran_step": "4n",
     }
     if trima is not None:
         parameters["trima"] = trima
@@ -131,9 +131,9 @@ def write_trim_include(code_a, code_b):
         f".param trimb = {code_b}\n")
 
 
-def trim(cycles):
+def trim(cycles, window_cycles):
     folder = run("code4", converter_parameters(10, 10, cycles, NOMINAL_CODE, NOMINAL_CODE))
-    vectors, time, code, edges, figures = window(folder, cycles - 40, cycles)
+    vectors, time, code, edges, figures = window(folder, cycles - window_cycles, cycles)
     means_a = measure.cycle_means(time, measure.need(vectors, "vouta"), edges)
     means_b = measure.cycle_means(time, measure.need(vectors, "voutb"), edges)
     error_a = 100.0 * (float(np.mean(means_a)) - measure.TARGET_A) / measure.TARGET_A
@@ -157,26 +157,84 @@ def trim(cycles):
 # ----------------------------------------------------------------------------
 # Load-balance boundary
 # ----------------------------------------------------------------------------
-def boundary(scan_loads, scan_cycles, steady_cycles):
-    scan = run_all({f"scan_{load}": converter_parameters(load, 10, scan_cycles) for load in scan_loads})
-    shares = []
-    checks = {}
-    for load in scan_loads:
-        _, _, _, edges, figures = window(scan[f"scan_{load}"], scan_cycles - 20, scan_cycles)
-        shares.append(figures["cycles_p22"] / (len(edges) - 1))
-        checks[f"scan_{load:g}ma"] = figures
-    load = measure.boundary_load(scan_loads, shares)
-    points = {"below": load - 2.0, "at": load, "above": load + 2.0}
-    steady = run_all({name: converter_parameters(round(value, 2), 10, steady_cycles) for name, value in points.items()})
-    steady_figures = {name: window(folder, steady_cycles - 40, steady_cycles)[4] for name, folder in steady.items()}
-    efficiency = {name: figures["efficiency_pct"] for name, figures in steady_figures.items()}
-    checks |= steady_figures
-    figures = {"buck_load_ma": load,
-               "efficiency_dip_pts": measure.efficiency_dip_pts(efficiency["below"], efficiency["at"], efficiency["above"])}
+SPACING_MA = 2.0             # loads either side of the boundary
+CENTRE_TOLERANCE_MA = 1.0    # a round whose boundary lies this near its middle is kept
+
+
+def next_centre(loads, shares, level=0.25):
+    """Middle load of the next round of three, or None once the round is centred.
+
+    The round is kept when the share of 2-2 cycles rises through level
+    within CENTRE_TOLERANCE_MA of its middle load. Otherwise the next round
+    is centred on the boundary that the shares give, or moved by two spacings
+    towards it when they never cross the level.
+    """
+    loads = np.asarray(loads, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if len(loads) != 3 or len(shares) != 3:
+        raise measure.MeasureError("a boundary round holds three loads, each with a share")
+    middle = float(loads[1])
+    if np.all(shares < level):
+        return middle + 2 * SPACING_MA
+    if np.all(shares >= level):
+        return middle - 2 * SPACING_MA
+    found = measure.boundary_load(loads, shares, level)
+    if abs(found - middle) <= CENTRE_TOLERANCE_MA:
+        return None
+    return round(found, 1)
+
+
+def model_boundary():
+    """The model's boundary load at this corner, from block simulations made here."""
+    import model_runs
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    _, vin = model_runs.corner()
+    parameters = model_runs.corner_parameters(folder)
+    return model_runs.boundary_estimate(parameters, vin, folder / "model")
+
+
+def boundary_round(centre, cycles, window_cycles, tag):
+    points = {"below": centre - SPACING_MA, "at": centre, "above": centre + SPACING_MA}
+    folders = run_all({f"{tag}_{name}": converter_parameters(round(load, 2), 10, cycles)
+                       for name, load in points.items()})
+    runs = {}
+    for name, load in points.items():
+        _, _, _, edges, figures = window(folders[f"{tag}_{name}"], cycles - window_cycles, cycles)
+        figures["share_p22"] = figures["cycles_p22"] / (len(edges) - 1)
+        runs[name] = (load, figures)
+    return runs
+
+
+def boundary(estimate, cycles, window_cycles):
+    """Boundary load and efficiency dip from rounds of three runs about the estimate.
+
+    The first round is centred on the model's boundary. A second round runs
+    only where the first one's shares of 2-2 cycles do not rise through the
+    boundary level near its middle; the dip is read from the last round.
+    """
+    rounds = [boundary_round(estimate, cycles, window_cycles, "round1")]
+    shares = [figures["share_p22"] for _, figures in rounds[0].values()]
+    loads = [load for load, _ in rounds[0].values()]
+    centre = next_centre(loads, shares)
+    if centre is not None:
+        rounds.append(boundary_round(centre, cycles, window_cycles, "round2"))
+
+    every = sorted((load, figures) for one in rounds for load, figures in one.values())
+    found = measure.boundary_load([load for load, _ in every], [figures["share_p22"] for _, figures in every])
+    last = rounds[-1]
+    efficiency = {name: figures["efficiency_pct"] for name, (_, figures) in last.items()}
+    figures = {
+        "buck_load_ma": found,
+        "model_boundary_ma": estimate,
+        "rounds": len(rounds),
+        "dip_centre_ma": last["at"][0],
+        "efficiency_dip_pts": measure.efficiency_dip_pts(efficiency["below"], efficiency["at"], efficiency["above"]),
+    }
     figures |= {f"efficiency_{name}_pct": value for name, value in efficiency.items()}
-    figures |= {f"share_p22_{scan_load}ma": share for scan_load, share in zip(scan_loads, shares)}
-    figures["phase_faults"] = sum(run["phase_faults"] for run in checks.values())
-    figures |= {f"cosim_backups_{name}": run["cosim_backups"] for name, run in checks.items()}
+    figures |= {f"share_p22_{load:g}ma": run["share_p22"] for load, run in every}
+    figures["phase_faults"] = sum(run["phase_faults"] for _, run in every)
+    figures["cosim_backups"] = sum(run["cosim_backups"] for _, run in every)
     return figures
 
 
@@ -185,9 +243,8 @@ def main(argv=None):
     parser.add_argument("kind", choices=["trim", "boundary", "write-trim"])
     parser.add_argument("codes", nargs="*", type=int, help="write-trim: the codes of VOUTA and VOUTB")
     parser.add_argument("--cycles", type=int, default=60, help="cycles of the trim run")
-    parser.add_argument("--scan", default="18,22,26", help="buck loads of the boundary scan, mA")
-    parser.add_argument("--scan-cycles", type=int, default=40)
-    parser.add_argument("--steady-cycles", type=int, default=60)
+    parser.add_argument("--boundary-cycles", type=int, default=50, help="cycles of each boundary run")
+    parser.add_argument("--window", type=int, default=20, help="cycles at the end of each run that count")
     options = parser.parse_args(argv)
     if options.kind == "write-trim":
         if len(options.codes) != 2:
@@ -195,10 +252,9 @@ def main(argv=None):
         write_trim_include(*options.codes)
         return 0
     if options.kind == "trim":
-        figures = trim(options.cycles)
+        figures = trim(options.cycles, options.window)
     else:
-        loads = [float(value) for value in options.scan.split(",")]
-        figures = boundary(loads, options.scan_cycles, options.steady_cycles)
+        figures = boundary(model_boundary(), options.boundary_cycles, options.window)
     measure.report(figures)
     return 0
 

@@ -1,4 +1,4 @@
-load_step: buck load step from 2 to 20 mA at a 10 mA boost load
+load_step: buck load step from 2 to 20 mA at a 10 mA boost load, 60 cycles
 * ============================================================================
 * load_step.sp : buck load step at cycle 40
 * ============================================================================
@@ -6,8 +6,8 @@ load_step: buck load step from 2 to 20 mA at a 10 mA boost load
 .param load_b = 10m
 .param iref = 15u  iref_step = 1  t_iref = 1
 .param va0 = 1.2  vb0 = 3.0
-.param t_end = {150n + 80*500n + 100n}
-.param tran_step = 1n
+.param t_end = {150n + 60*500n + 100n}
+.param tran_step = 4n
 .include converter.inc
 .include converter_run.inc
 .end

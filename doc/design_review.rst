@@ -575,6 +575,65 @@ fix.
    of at most 3.05 V. The sign-off run that the README names ran this
    version whole.
 
+4.33 Reverse current after a late 2-2 (finding E3)
+   zh's phase-3 arm waited for the same three-clock blanking as every
+   zero-current arm, 47 to 62 ns after the live phase entered phase 3. A
+   2-2 that a_ok ends at 5 mA hands phase 3 a current that crosses zero
+   after 17.5 ns at 1.6 V, and the logic bench's model of that case (zh at
+   9.5 ns and 2.3 mA, switches 4 ns after their enable and a 3 ns dead time)
+   went to -13.4 mA. zh reads LX1 against VIN, and LX1 does not move when
+   phase 3 follows 2-1 and only rises through one dead time when it follows
+   2-2, so the arm now rises with a 2-1 entry, on the first clock edge after
+   a 2-2 entry, and one clock after a 2-2 time-out. It waits until zh's
+   phase-1 arm has been low for a whole clock, because a zh latched on that
+   arm is reset only then, and while the register still holds phase 1 both
+   walks would read it as the end of phase 1. After a direct entry from
+   phase 1 the arm so comes two to four clocks after pk, where SW1 carries
+   the peak. The same case now reaches -2.7 mA. phase_faults excuses an
+   armed zh in phase 3 only where the latch was set before phase 3 began.
+   A private copy of zcd_timing at tt showed no false zh when the arm rises
+   anywhere from 5.5 ns before to 6 ns after LX1 rises onto 60 mA of forward
+   current. It also showed that on the phase-3 ramp of 0.285 A/us the
+   detector sets about 14 to 21 ns after the current passes its trip, not
+   the 10 ns of its 5 mV step, so a 2-2 that drains to about 1 mA at its
+   time-out still reaches about -7 mA in phase 3 (a 20-cycle case2 run at
+   tt, outside CI, cycle 19). The il_least rows hold the windows of the
+   sign-off runs to -4 mA, the bound that the detector's step delay gives.
+
+4.34 Block budgets as rows
+   The plan's block budgets are project rows at every corner: dead times,
+   comparator and detector delays, the slope ramp, the divider ratio and
+   current, the peak sensor's lag, the freewheel average, the vc clamp and
+   the hold switch's resistance. Two of the plan's divider figures are
+   nominal and are not rows. Its 0.5 % a code over a range of -2.0 to
+   +1.5 % averages exactly 0.5 % a step, so a row on the largest step at
+   0.5 % cannot hold with any spread. The steps measure 0.46 to 0.55 %
+   (the step from code 3 to 4 swaps one switch's 60 Ohm, 5 % of a unit,
+   along with the unit) and the range -1.93 to +1.49 %. The clamp level is
+   iref_fw through rppd, so vc sits at 0.485 V at ss_cold and 0.488 V at
+   ss_hot, above the 0.45 V top of the peak comparator's planned input
+   range, while in current terms it stays near 110 mA because Rps is rppd
+   too. peak_comparator_delay now runs at vc = 0.5 V as well and gives the
+   same delay and offset there (5.7 ns at ss_cold, 6.7 ns at ss_hot), so
+   the clamp row holds vc inside 0.35 to 0.5 V.
+
+4.35 Freewheel ratio in use (finding E4)
+   fw_ratio_use runs the extracted core with 50 mA in SW3 and phase 4
+   lasting two clocks for eight cycles, then six clocks for eight. The
+   sensed charge over the whole cycle against N times the switch's charge
+   reads +22.8 % (two clocks) and +6.0 % (six clocks) at tt, +12.2 and
+   +6.8 % at ss_cold, -18.8 and -3.0 % at ss_hot and +43.6 and +7.4 % at
+   ff_hot, against a static error of -1.2 to +0.5 % (fw_ratio). Over 30
+   mismatch samples at tt the two-clock figure spreads from 12.2 to 32.1 %.
+   With two clocks the sensor alternates from cycle to cycle (+142 % then
+   -63 % at tt). A 31 ns window ends before the sense loop settles, the
+   difference stays on the held pair gates, the sense amplifier integrates
+   it onto its compensation capacitor until the next phase 4, and the
+   cascode gate starts that window near one rail or the other. The fix
+   belongs in fw_core (hold or reset the sense amplifier's state at the end
+   of phase 4) and means redrawing the core. Until then the model takes the
+   ratio in use from this bench.
+
 5 Findings of the review of the first circuit
 ---------------------------------------------
 
@@ -725,3 +784,54 @@ VDDA. The common-gate stage takes its inputs at the sources of two PMOS
 devices near VIN, with their gates about 0.9 V lower, and leaves the rest
 of the supply to its sinks, with the offset of a PMOS pair of the same
 area (80 um2 devices, 0.7 mV).
+
+7 Findings of the review of the corner work
+------------------------------------------
+
+The change from the first circuit to the drawn core (the drawable fw_core
+schematic and its layout, fw_ratio, the co-simulation glue and its test,
+phase_faults, the zero-current detector and its blanking, the dead times)
+was reviewed by reading it, with no simulation. Each finding below gives
+the failing case, its severity, the fix that the design now carries or the
+reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - phase_faults compares only the enables and p4 with the phase code, so
+       a lost arm gives a legal cycle on the time-outs and counts nothing.
+     - moderate
+     - None yet. A replay of the sequencer on the events as the bridges saw
+       them is planned with the flow work.
+     - phase_faults rows (partial)
+   * - E2
+     - The glue's regression deck ties every event low, so it passes without
+       the input markers of tandem.spice.
+     - moderate
+     - None yet, planned with E1.
+     - test_cosim_glue (partial)
+   * - E3
+     - zh's phase-3 arm came three to four clocks after the entry, so a 2-2
+       that a_ok ends at 5 mA drives the current to about -13 mA at 1.6 V
+       before SW5 opens.
+     - moderate
+     - zh's phase-3 arm rises with a 2-1 entry, on the first clock edge
+       after a 2-2 entry and one clock after a 2-2 time-out, never before
+       zh's phase-1 arm has been low for a clock (4.33).
+     - logic bench case of a 2-2 ended by a_ok at 5 mA (-2.7 mA, -13.4 mA
+       on the old sequencer, limit -4 mA) and its arm monitors;
+       il_least rows of balanced, case1 and case2 at every corner
+   * - E4
+     - fw_ratio gives the static ratio only, while phase 4 can last two
+       clocks in the converter.
+     - moderate
+     - The ratio in use is measured (fw_ratio_use, 4.35) and taken by the
+       model; the sensor's own fix needs a redrawn core and is open.
+     - fw_ratio_use at every corner; the model bench

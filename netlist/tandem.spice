@@ -61,7 +61,7 @@ rmark7  mark_zl    vss 1meg
 .model logic_in        adc_bridge(in_low={voa/2} in_high={voa/2} rise_delay=0.7n fall_delay=0.7n)
 .model sequencer_logic d_cosim(simulation="$ROOT/build/cosim/sequencer.so" delay=10p)
 .model logic_out       dac_bridge(out_low=0 out_high={voa} t_rise=0.3n t_fall=0.3n)
-.model rising_edges    d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0)
+.model rising_edges    d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model event_mark      dac_bridge(out_low=0 out_high=1 t_rise=1 t_fall=1)
 
 .ends tandem

@@ -32,6 +32,28 @@ class TrimCode(unittest.TestCase):
         self.assertTrue(0 <= trima <= 7 and 0 <= trimb <= 7)
 
 
+class BoundaryRounds(unittest.TestCase):
+    def test_centred_round_is_kept(self):
+        # the share rises through 0.25 at 21.67 mA, within 1 mA of 22
+        self.assertIsNone(converter_runs.next_centre([20, 22, 24], [0.0, 0.3, 0.5]))
+
+    def test_off_centre_round_moves_to_the_crossing(self):
+        # above the middle: 22 + 2 * 0.25 / 0.3 = 23.67 mA
+        self.assertAlmostEqual(converter_runs.next_centre([20, 22, 24], [0.0, 0.0, 0.3]), 23.7)
+        # below the middle: 20 + 2 * 0.15 / 0.4 = 20.75 mA
+        self.assertAlmostEqual(converter_runs.next_centre([20, 22, 24], [0.1, 0.5, 0.6]), 20.8)
+
+    def test_no_crossing_moves_two_spacings_towards_it(self):
+        self.assertEqual(converter_runs.next_centre([20, 22, 24], [0.0, 0.1, 0.2]), 26.0)
+        self.assertEqual(converter_runs.next_centre([20, 22, 24], [0.3, 0.4, 0.5]), 18.0)
+
+    def test_garbled_round_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            converter_runs.next_centre([20, 22], [0.0, 0.5])
+        with self.assertRaises(measure.MeasureError):
+            converter_runs.next_centre([24, 22, 20], [0.0, 0.3, 0.5])
+
+
 class Decks(unittest.TestCase):
     def test_inline_follows_includes_and_fills_root(self):
         with tempfile.TemporaryDirectory() as folder:
