@@ -7,8 +7,8 @@
 
 .control
 * ngspice lowers the truncation tolerance to 1 in any deck that holds XSPICE
-* devices. Its usual 7 halves the timepoints of a converter run and moves no
-* figure beyond its tolerance (design review 4.32).
+* devices. Its usual 7 takes a quarter of the timepoints of a converter run
+* at a 1 ns step and a third at 4 ns (design review 4.32).
 set xtrtol = 7
 
 * pass 1: trip points

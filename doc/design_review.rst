@@ -575,6 +575,113 @@ fix.
    of at most 3.05 V. The sign-off run that the README names ran this
    version whole.
 
+4.32 Run time of the converter runs
+   A 24-cycle case2 run at tt and at ss_cold was made at four settings side
+   by side, outside CI, and its figures read over cycles 14 to 24. The
+   table gives the tt run (ss_cold in brackets). Delay is the time from a
+   latch output crossing VOA/2 to the change of the phase code.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Largest step, xtrtol
+        - Timepoints
+        - Newton iterations
+        - Analysis, s
+        - Efficiency, %
+        - Mean peak, mA
+        - Delay, ns
+      * - 1 ns, 1
+        - 26,220 (28,130)
+        - 101,100 (112,200)
+        - 718 (776)
+        - 84.86 (82.24)
+        - 73.1 (65.9)
+        - 0.93 to 1.76 (0.78 to 1.85)
+      * - 4 ns, 1
+        - 18,580 (19,780)
+        - 86,000 (92,290)
+        - 535 (589)
+        - 84.84 (82.68)
+        - 73.2 (63.4)
+        - 0.98 to 3.05 (0.88 to 3.44)
+      * - 4 ns, 3
+        - 14,400 (15,570)
+        - 67,010 (74,450)
+        - 410 (461)
+        - 84.80 (81.80)
+        - 73.3 (66.1)
+        - 0.95 to 3.34 (0.92 to 4.01)
+      * - 4 ns, 7
+        - 12,050 (12,730)
+        - 56,240 (61,000)
+        - 324 (358)
+        - 84.77 (82.21)
+        - 73.3 (64.8)
+        - 0.99 to 3.41 (0.92 to 2.78)
+
+   The output errors moved by less than 0.03 % and efficiency by at most
+   0.9 points at ss_cold, where the loop was still settling and the peak
+   step of those ten cycles ranged from 12.4 to 23.9 % over the settings.
+   Whole runs then showed what the event jitter does once the loop
+   carries it. case1 at 4 ns and xtrtol 7 gave peak steps of 1.5 to 8.4 %
+   over the four corners (0.35 to 0.60 % in the CI run of commit
+   1bb58a2), and 2 ns gave 7.0 % at ff_hot. balanced at tt with its
+   reference step at cycle 40 read a loop overshoot of 5.1 to 9.5 % at
+   1 ns, 19 to 30 % at 2 ns and 21 to 35 % at 4 ns, depending on the
+   cycles after the step, because a phase 4 that starts up to 2.5 ns late
+   moves a cycle's freewheel average by up to 0.5 mA against a 3 mA step.
+   At 1 ns with xtrtol 7, case1 gave 0.49 % at tt and 0.65 % at ff_hot.
+   So the decks with a peak or loop row (case1, case2, balanced) keep
+   1 ns, and xtrtol 7 takes 25 % of their timepoints (857 a cycle against
+   about 1,150). The others (load_step, trim, boundary, model and the
+   quick run) take 4 ns, where efficiency, output error and shift stay
+   within 0.1 point and 0.05 %.
+
+   The 'timestep too small' stops of 4.29 came from the zero-current
+   detector of that time. The balanced deck of commit 2097078 repeats them
+   at ss_cold with xtrtol 7 at 2 ns (1.27 us) and 1.25 ns (2.50 us), and
+   with xtrtol 3 at 1.25 ns (3.05 us), always 3.5 to 4 ns into phase 4
+   with lx1 falling below ground. At the step floor of 2e-20 s the Newton
+   iterate diverges in the detector's low-side output stage (ol, pbs and
+   the bulk nodes of xls2 and xb6), whose capacitor currents reach 1e5 A in
+   the supply pins, which is why ngspice names vsup. It is numerical: the
+   same edge passes in every other cycle, and a step placed 17 ps
+   differently passes it. The old detector alone brings the stop back into
+   today's circuit, and today's detector, whose cascodes keep ol off the
+   long PMOS loads, removes it from the old one. Today's balanced deck ran
+   6 cycles at tt and ss_cold with 1.25 and 2 ns and xtrtol 7 and 3, and
+   the 100-cycle case1 and case2 runs ran at every corner at 4 ns and
+   xtrtol 7, without a stop.
+
+   At 4 ns and xtrtol 7 a case2 cycle at tt takes about 440 points. The
+   four phase changes take about 160, on real edges of the gates, the
+   driver stages, lx1, lx2 and the detector nodes that follow lx1. The
+   clock marks take about 90, because each mark is a permanent breakpoint
+   after which ngspice restarts at a tenth of the step. The marks also
+   came 1 ns after the clock edge, because the dividing flop kept XSPICE's
+   1 ns output delay, which left a window in which an event could share a
+   step with the clock; its delay is now 1 ps, which takes 6.6 % of the
+   points. The KLU solver gave a wrong transient of the converter deck,
+   the inductor near 450 mA and both outputs collapsed in a 24-cycle case1
+   run at tt at 1 ns and at 4 ns alike, where SPARSE regulated, so SPARSE
+   stays.
+
+   The lengths that the specification leaves to the bench are shorter.
+   balanced steps its reference at cycle 40 and ends at 60. At 1 ns its
+   loop overshoot reads 5.1 % at tt and 7.4 % at ff_hot, where the
+   freewheel average still falls by 0.8 mA over cycles 30 to 35, against
+   4.1 to 8.5 % over the corners with the step at 50 in the CI run of
+   commit 1bb58a2.
+   load_step keeps its step at cycle 40, because at cycle 30 VOUTB is still
+   recovering from reset (12.7 mV low at cycle 17, settled from cycle 27)
+   and the shift read 2.0 mV, and ends at 60. trim reads cycles 20 to 40 of
+   a 40-cycle run (VOUTB -0.238 % at tt against -0.236 % over 20 to 60).
+   The boundary search starts from the model's boundary with one round of
+   three 40-cycle runs in parallel, at the boundary and 2 mA either side,
+   and runs a second round only when the share of 2-2 cycles does not rise
+   through 0.25 within 1 mA of the round's middle.
+
 4.33 Reverse current after a late 2-2 (finding E3)
    zh's phase-3 arm waited for the same three-clock blanking as every
    zero-current arm, 47 to 62 ns after the live phase entered phase 3. A
