@@ -98,9 +98,15 @@ Stretch rows of the same run, which gate nothing (copied from its printout):
 Two commands do all the set-up on a machine that has the tools below:
 
 ```
-make sim     # the converter at typical, 10/10 mA: prints its output errors and efficiency
+make sim     # the converter at typical, 10/10 mA, 40 cycles: prints its progress, then its figures
 make test    # what CI runs: unit tests, then signoff on each configuration in signoff/
 ```
+
+`make sim` takes about 5 to 10 minutes of one core and prints a line for
+every cycle, then the output errors, efficiency and phase checks of its last
+20 cycles (schematic netlists with fw_core's extracted netlist, a 4 ns
+largest step). Its figures are a first look; the sign-off benches are the
+ones that judge.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command,
 which judges every row of the specification and runs KLayout, Magic and Netgen
@@ -149,4 +155,5 @@ points and took 22 to 26 ms of CPU for each in this run. The design review (4.22
 | `benches/` | ngspice decks, the command benches and the measurement code |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code and the glue, their decks in `tests/cases/`, and the planted faults |
+| `scripts/` | the README tables, the quick run of `make sim` and the processor-time monitor of CI |
 | `doc/` | the design review and the design notes |
