@@ -61,7 +61,8 @@ module tandem_tb;
   logic   saw_p22 [0:MAX_CYCLES-1];
   integer cycle = -1;
   real    cycle_peak, sum_b, samples, il_least;
-  real    err_a, err_b, e_in0, e_a0, e_b0, stored0;
+  real    err_a, err_b, e_in0, e_a0, e_b0, stored0, t0;
+  real    conduction0, dcr0, diode0, gate0, sw1_gate0, sw1_edges0, lx2_edges0, controller0, voa0;
   logic   in_window;
 
   assign load_now = (step_cycle > 0 && cycle >= step_cycle) ? step_load_a : load_a;
@@ -95,6 +96,16 @@ module tandem_tb;
         e_a0 = energy_a;
         e_b0 = energy_b;
         stored0 = stored;
+        t0 = $realtime;
+        conduction0 = u_model.loss_conduction;
+        dcr0 = u_model.loss_dcr;
+        diode0 = u_model.loss_diode;
+        gate0 = u_model.loss_gate;
+        sw1_gate0 = u_model.loss_sw1_gate;
+        sw1_edges0 = u_model.loss_sw1_edges;
+        lx2_edges0 = u_model.loss_lx2_edges;
+        controller0 = u_model.loss_controller;
+        voa0 = u_model.loss_voa;
         err_a = 0.0;
         err_b = 0.0;
         il_least = il;
@@ -121,7 +132,7 @@ module tandem_tb;
   // --------------------------------------------------------------------------
   task automatic report();
     integer k, n21, n22;
-    real jump, worst_step, mean_peak, efficiency, shift, settled_b;
+    real jump, worst_step, mean_peak, efficiency, shift, settled_b, span, loss;
     n21 = 0;
     n22 = 0;
     worst_step = 0.0;
@@ -145,6 +156,23 @@ module tandem_tb;
     $display("cycles_p21 = %0d", n21);
     $display("cycles_p22 = %0d", n22);
     $display("shoot_through = %0d", shoot_through);
+
+    // losses over the window, mW
+    span = ($realtime - t0) * 1.0e-9;
+    loss = energy_in - e_in0 - (stored - stored0) - (energy_a - e_a0) - (energy_b - e_b0);
+    $display("loss_total_mw = %.4f", 1e3 * loss / span);
+    $display("loss_switches_mw = %.4f", 1e3 * (u_model.loss_conduction - conduction0) / span);
+    $display("loss_dcr_mw = %.4f", 1e3 * (u_model.loss_dcr - dcr0) / span);
+    $display("loss_diode_mw = %.4f", 1e3 * (u_model.loss_diode - diode0) / span);
+    $display("loss_gate_mw = %.4f", 1e3 * (u_model.loss_gate - gate0) / span);
+    $display("loss_controller_mw = %.4f", 1e3 * (u_model.loss_controller - controller0) / span);
+    $display("loss_output_side_mw = %.4f", 1e3 * (u_model.loss_voa - voa0) / span);
+    $display("loss_edges_mw = %.4f",
+             1e3 * (u_model.loss_sw1_edges - sw1_edges0 + u_model.loss_lx2_edges - lx2_edges0) / span);
+    $display("sw1_gate_uw = %.3f", 1e6 * (u_model.loss_sw1_gate - sw1_gate0) / span);
+    $display("sw1_edge_uw = %.3f", 1e6 * (u_model.loss_sw1_edges - sw1_edges0) / span);
+    $display("sw1_switching_uw = %.3f",
+             1e6 * (u_model.loss_sw1_gate - sw1_gate0 + u_model.loss_sw1_edges - sw1_edges0) / span);
     if (step_cycle > 0) begin
       settled_b = 0.0;
       for (k = step_cycle - 10; k < step_cycle; k++) settled_b += mean_b[k] / 10.0;
