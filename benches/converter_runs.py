@@ -86,9 +86,9 @@ def run(name, parameters):
     return folder
 
 
-def run_all(jobs):
-    """Run {name: parameters} in parallel; every run must succeed."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+def run_all(jobs, workers=None):
+    """Run {name: parameters} in parallel, all at once unless workers says; every run must succeed."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or len(jobs)) as pool:
         futures = {name: pool.submit(run, name, parameters) for name, parameters in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
