@@ -8,7 +8,7 @@ MODEL_VVP  := build/model/tandem_tb.vvp
 CONFIGS    := $(wildcard signoff/*.toml)
 CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cosim model layout layout-png sim unit signoff test model-sweep trim clean
+.PHONY: all cosim model layout layout-png sim unit signoff test model-sweep model-parameters model-curve trim clean
 
 all: cosim model layout
 
@@ -59,6 +59,22 @@ model-sweep: $(MODEL_VVP)
 	model/sweep.sh $(MODEL_VVP) 15e-3 | tee build/model/sweep_15.txt
 	model/sweep.sh $(MODEL_VVP) 5e-3 | tee build/model/sweep_5.txt
 	python3 model/sweep_table.py build/model/sweep_15.txt > doc/model_sweep.rst
+
+# The efficiency curve runs the model with the block figures at tt, which
+# model-parameters takes from one run of the model_loss bench into a
+# committed file.
+MODEL_PARAMETERS := model/parameters_tt.txt
+MODEL_LOSS_RUN   := build/signoff/tandem.sim.model_loss/spec/model_loss/tt
+
+model-parameters:
+	mkdir -p build/model
+	signoff sim signoff/tandem.toml model_loss --corner tt | tee build/model/model_loss_tt.txt
+	cp $(MODEL_LOSS_RUN)/parameters_tt.txt $(MODEL_PARAMETERS)
+
+model-curve: $(MODEL_PARAMETERS)
+	mkdir -p build/model
+	python3 benches/model_runs.py curve $(MODEL_PARAMETERS) build/model/curve.txt
+	python3 model/curve_table.py build/model/curve.txt > doc/model_curve.rst
 
 # ----------------------------------------------------------------------------
 # Layout of the drawn core
