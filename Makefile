@@ -67,13 +67,17 @@ MODEL_PARAMETERS := model/parameters_tt.txt
 MODEL_LOSS_RUN   := build/signoff/tandem.sim.model_loss/spec/model_loss/tt
 
 model-parameters:
+	rm -f $(MODEL_PARAMETERS)
+	$(MAKE) $(MODEL_PARAMETERS)
+
+$(MODEL_PARAMETERS):
 	mkdir -p build/model
-	signoff sim signoff/tandem.toml model_loss --corner tt | tee build/model/model_loss_tt.txt
+	set -o pipefail; signoff sim signoff/tandem.toml model_loss --corner tt | tee build/model/model_loss_tt.txt
 	cp $(MODEL_LOSS_RUN)/parameters_tt.txt $(MODEL_PARAMETERS)
 
 model-curve: $(MODEL_PARAMETERS)
 	mkdir -p build/model
-	python3 benches/model_runs.py curve $(MODEL_PARAMETERS) build/model/curve.txt
+	python3 benches/model_runs.py curve $(MODEL_PARAMETERS) build/model/curve.txt --jobs $(or $(MODEL_JOBS),4)
 	python3 model/curve_table.py build/model/curve.txt > doc/model_curve.rst
 
 # ----------------------------------------------------------------------------

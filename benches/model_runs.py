@@ -247,12 +247,12 @@ CURVE_CYCLES = 200
 CURVE_WINDOW = 100
 
 
-def curve(parameter_file, output, folder):
+def curve(parameter_file, output, folder, jobs=JOBS):
     parameters = read_parameters(parameter_file)
     vvp = build(folder)
     points = {(vin, buck, boost): (vin, buck, boost)
               for vin in CURVE_VIN for boost in CURVE_BOOST_MA for buck in CURVE_BUCK_MA}
-    runs = run_points(vvp, points, parameters, CURVE_CYCLES, CURVE_WINDOW)
+    runs = run_points(vvp, points, parameters, CURVE_CYCLES, CURVE_WINDOW, jobs)
     with open(output, "w") as handle:
         for (vin, buck, boost), figures in sorted(runs.items()):
             values = " ".join(f"{name} = {figures[name]:.6g}" for name in FIGURES)
@@ -267,6 +267,7 @@ def main(argv=None):
     parser.add_argument("--window", type=int, default=20, help="cycles at the end of each run that are measured")
     parser.add_argument("--transistor-jobs", type=int, default=None,
                         help="transistor runs at once (default: all three)")
+    parser.add_argument("--jobs", type=int, default=JOBS, help="curve: model runs at once")
     options = parser.parse_args(argv)
     if options.kind == "model":
         figures = model_bench(options.cycles, options.window, options.transistor_jobs)
@@ -275,7 +276,7 @@ def main(argv=None):
     else:
         if len(options.files) != 2:
             raise ModelError("curve takes the parameter file and the output")
-        curve(options.files[0], options.files[1], ROOT / "build" / "model" / "curve")
+        curve(options.files[0], options.files[1], ROOT / "build" / "model" / "curve", options.jobs)
         return 0
     measure.report(figures)
     return 0
