@@ -129,9 +129,17 @@ def run_block(name, wanted):
         raise BlockError(f"{name} in {folder}: {error}") from None
 
 
-def run_blocks(jobs=JOBS):
-    """Every block deck, at most `jobs` at once. Returns {deck: {figure: value}}."""
+def run_blocks(jobs=JOBS, decks=None):
+    """The block decks (every one, or those named), at most `jobs` at once.
+
+    Returns {deck: {figure: value}}.
+    """
     wanted = block_figures()
+    if decks is not None:
+        unknown = set(decks) - set(wanted)
+        if unknown:
+            raise BlockError("no block deck " + ", ".join(sorted(unknown)))
+        wanted = {name: wanted[name] for name in decks}
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(run_block, name, figures) for name, figures in wanted.items()}
         return {name: future.result() for name, future in futures.items()}
@@ -157,6 +165,41 @@ def trimmed_ratio(ratio_code4, out_code0_pct, out_code7_pct, code):
     else:
         shift_pct = out_code0_pct * (4 - code) / 4.0
     return ratio_code4 / (1.0 + shift_pct / 100.0)
+
+
+def edge_parameters(blocks):
+    """SW1's edge energies and LX2's charge from switch_edges, as {parameter: (value, source)}."""
+    try:
+        edges = blocks["switch_edges"]
+    except KeyError:
+        raise BlockError("no figures of switch_edges") from None
+
+    def figure(name):
+        if name not in edges:
+            raise BlockError(f"no figure switch_edges.{name}")
+        return edges[name]
+
+    parameters = {}
+
+    # SW1 edges, energy linear in the current
+    for edge in ("on", "off"):
+        low = 1e-12 * figure(f"e_{edge}_20ma_pj")
+        high = 1e-12 * figure(f"e_{edge}_60ma_pj")
+        intercept, slope = linear_fit(20e-3, low, 60e-3, high)
+        parameters[f"E_{edge.upper()}_SW1"] = (intercept, f"switch_edges.e_{edge}_20ma_pj, e_{edge}_60ma_pj (fit at 0 A)")
+        parameters[f"E_{edge.upper()}_SW1_PER_A"] = (slope, f"switch_edges.e_{edge}_20ma_pj, e_{edge}_60ma_pj (slope)")
+
+    # LX2 charge that SW3 and SW4 discharge when they turn on from the diode level
+    for target in ("ground", "vouta"):
+        capacitance = figure(f"c_lx2_{target}_pf")
+        if capacitance <= 0:
+            raise BlockError(f"LX2 capacitance to {target} is {capacitance} pF")
+        parameters[f"C_LX2_{target.upper()}"] = (1e-12 * capacitance, f"switch_edges.c_lx2_{target}_pf")
+
+    for name, (value, source) in parameters.items():
+        if not math.isfinite(value):
+            raise BlockError(f"{name} from {source} is not finite")
+    return parameters
 
 
 def model_parameters(blocks, codes=None):
@@ -194,20 +237,7 @@ def model_parameters(blocks, codes=None):
             raise BlockError(f"gate charge of SW{n} is {charge} pC")
         put(f"QG_SW{n}", 1e-12 * charge, f"power_switching.qg_sw{n}_pc")
 
-    # SW1 edges, energy linear in the current
-    for edge in ("on", "off"):
-        low = 1e-12 * figure("switch_edges", f"e_{edge}_20ma_pj")
-        high = 1e-12 * figure("switch_edges", f"e_{edge}_60ma_pj")
-        intercept, slope = linear_fit(20e-3, low, 60e-3, high)
-        put(f"E_{edge.upper()}_SW1", intercept, f"switch_edges.e_{edge}_20ma_pj, e_{edge}_60ma_pj (fit at 0 A)")
-        put(f"E_{edge.upper()}_SW1_PER_A", slope, f"switch_edges.e_{edge}_20ma_pj, e_{edge}_60ma_pj (slope)")
-
-    # LX2 charge that SW3 and SW4 discharge when they turn on from the diode level
-    for target in ("ground", "vouta"):
-        capacitance = figure("switch_edges", f"c_lx2_{target}_pf")
-        if capacitance <= 0:
-            raise BlockError(f"LX2 capacitance to {target} is {capacitance} pF")
-        put(f"C_LX2_{target.upper()}", 1e-12 * capacitance, f"switch_edges.c_lx2_{target}_pf")
+    parameters |= edge_parameters(blocks)
 
     # peak sensor, two-point line through 50 and 100 mA
     v50 = 0.05 * R_PS / N_SENSE * (1.0 + figure("peak_sensor_track", "gain_error_50_pct") / 100.0)

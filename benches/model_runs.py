@@ -227,14 +227,19 @@ def model_bench(cycles, window, transistor_jobs=None):
 
 
 def model_loss_bench():
+    """SW1's edge loss at 10/10 mA from the corner's switch_edges run and the model.
+
+    Only the power stage's edges are simulated here, to keep the bench short
+    for the driver fault that reruns it at every corner. Every other block
+    takes the model's typical figures, so the run prints SW1's edge loss
+    alone and no efficiency.
+    """
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    _, vin = corner()
-    parameters = corner_parameters(folder)
+    name, vin = corner()
+    parameters = model_blocks.edge_parameters(model_blocks.run_blocks(decks=("switch_edges",)))
+    write_parameters(folder / f"parameters_{name or 'corner'}.txt", parameters, name or "one corner")
     run = run_point(build(folder / "model"), vin, 10.0, 10.0, parameters, LOSS_CYCLES, LOSS_WINDOW)
-    names = ("efficiency_pct", "buck_error_pct", "boost_error_pct", "loss_total_mw", "loss_switches_mw",
-             "loss_dcr_mw", "loss_diode_mw", "loss_edges_mw", "loss_gate_mw", "loss_controller_mw",
-             "loss_output_side_mw", "sw1_gate_uw", "sw1_edge_uw", "sw1_switching_uw")
-    return {name: run[name] for name in names}
+    return {"sw1_edge_uw": run["sw1_edge_uw"]}
 
 
 # ----------------------------------------------------------------------------
