@@ -84,13 +84,12 @@ module logic_tb;
 
   // A second model sets zh in the directed case of a drained 2-2, at 1.6 V
   // and VOUTB = 2.94 V where phase 3 falls steepest, with zh's slowest delay
-  // over the corners and its trip at tt. Each switch stops conducting 4 ns
-  // after its enable falls (bridges and turn-off) and starts 3 ns later than
-  // that (dead time), and zh's arm passes the bridges' 1 ns. The model's own
-  // DEAD_NS is left at 0, because Icarus does not re-evaluate a continuous
-  // assignment on $realtime alone, so a switch behind it never conducts.
+  // over the corners and its trip at tt (2.3 mA through SW1's 0.48 Ohm).
+  // Each switch stops conducting 4 ns after its enable falls (bridges and
+  // turn-off) and starts 3 ns later than that (dead time), and zh's arm
+  // passes the bridges' 1 ns, so the model's own dead times are set to 0.
   localparam real E3_DELAY_ZH = 9.5;
-  localparam real E3_TRIP_ZH  = 2.3e-3;
+  localparam real E3_TRIP_ZH  = 2.3e-3 * 0.481;
   localparam real E3_TURN_ON  = 7.0;
   localparam real E3_TURN_OFF = 4.0;
 
@@ -106,7 +105,9 @@ module logic_tb;
   assign #(E3_TURN_ON, E3_TURN_OFF) e3_p4  = p4;
   assign #1.0 e3_arm_zh = arm_zh;
 
-  tandem_model #(.DELAY_Z(E3_DELAY_ZH), .I_TRIP(E3_TRIP_ZH)) u_e3 (
+  tandem_model #(.ZH_DELAY_NS(E3_DELAY_ZH), .ZH_TRIP(E3_TRIP_ZH),
+                 .DEAD_SW1_NS(0.0), .DEAD_SW2_NS(0.0), .DEAD_SW3_NS(0.0),
+                 .DEAD_SW4_NS(0.0), .DEAD_SW5_NS(0.0)) u_e3 (
       .rst_n, .en1(e3_en1), .en2(e3_en2), .en3(e3_en3), .en4(e3_en4), .en5(e3_en5), .p4(e3_p4),
       .arm_pk(1'b0), .arm_a(1'b0), .arm_b(1'b0), .arm_zh(e3_arm_zh), .arm_zl(1'b0),
       .ramp_a(1'b0), .ramp_b(1'b0),
