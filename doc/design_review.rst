@@ -688,7 +688,7 @@ fix.
    2-2 that a_ok ends at 5 mA hands phase 3 a current that crosses zero
    after 17.5 ns at 1.6 V, and the logic bench's model of that case (zh at
    9.5 ns and 2.3 mA, switches 4 ns after their enable and a 3 ns dead time)
-   went to -13.4 mA. zh reads LX1 against VIN, and LX1 does not move when
+   went to -12.1 mA. zh reads LX1 against VIN, and LX1 does not move when
    phase 3 follows 2-1 and only rises through one dead time when it follows
    2-2, so the arm now rises with a 2-1 entry, on the first clock edge after
    a 2-2 entry, and one clock after a 2-2 time-out. It waits until zh's
@@ -696,7 +696,7 @@ fix.
    arm is reset only then, and while the register still holds phase 1 both
    walks would read it as the end of phase 1. After a direct entry from
    phase 1 the arm so comes two to four clocks after pk, where SW1 carries
-   the peak. The same case now reaches -2.7 mA. phase_faults excuses an
+   the peak. The same case now reaches -2.0 mA. phase_faults excuses an
    armed zh in phase 3 only where the latch was set before phase 3 began.
    A private copy of zcd_timing at tt showed no false zh when the arm rises
    anywhere from 5.5 ns before to 6 ns after LX1 rises onto 60 mA of forward
@@ -932,7 +932,7 @@ reason for none, and the test or run that covers it.
      - zh's phase-3 arm rises with a 2-1 entry, on the first clock edge
        after a 2-2 entry and one clock after a 2-2 time-out, never before
        zh's phase-1 arm has been low for a clock (4.33).
-     - logic bench case of a 2-2 ended by a_ok at 5 mA (-2.7 mA, -13.4 mA
+     - logic bench case of a 2-2 ended by a_ok at 5 mA (-2.0 mA, -12.1 mA
        on the old sequencer, limit -4 mA) and its arm monitors;
        il_least rows of balanced, case1 and case2 at every corner
    * - E4
