@@ -3,12 +3,14 @@
 # ============================================================================
 """Usage: python3 scripts/cpu_monitor.py watch RECORD    (until SIGTERM)
        python3 scripts/cpu_monitor.py table RECORD
+       python3 scripts/cpu_monitor.py markdown RECORD
 
 watch samples /proc once a second and keeps, for every process that works
 for the sign-off, its processor time and the run folder that it works in:
 $SIGNOFF_DIR where the process has it (command benches and their own
 simulations), else its working folder (decks). table sums the record by
-configuration, bench and corner.
+configuration, bench and corner; markdown writes the same as the README's
+table.
 """
 
 import os
@@ -111,14 +113,35 @@ def table(rows):
     return sums
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+
+def markdown(sums):
+    """README table: CPU minutes of each bench by corner, and their sum."""
+    lines = ["| Configuration | Bench | " + " | ".join(CORNERS) + " | other | all |",
+             "|---|---|" + "---|" * (len(CORNERS) + 2)]
+    total = 0.0
+    for (configuration, bench), corners in sorted(sums.items()):
+        other = sum(seconds for corner, seconds in corners.items() if corner not in CORNERS)
+        cells = [corners.get(corner) for corner in CORNERS] + [other or None, sum(corners.values())]
+        total += cells[-1]
+        text = ["" if seconds is None else f"{seconds / 60:.1f}" for seconds in cells]
+        lines.append(f"| {configuration} | {bench} | " + " | ".join(text) + " |")
+    lines.append("| all | |" + " |" * (len(CORNERS) + 1) + f" {total / 60:.1f} |")
+    return "\n".join(lines)
+
+
 def main(argv):
-    if len(argv) != 3 or argv[1] not in ("watch", "table"):
+    if len(argv) != 3 or argv[1] not in ("watch", "table", "markdown"):
         print(__doc__)
         return 2
     if argv[1] == "watch":
         watch(argv[2])
         return 0
     sums = table(read_record(argv[2]))
+    if argv[1] == "markdown":
+        print(markdown(sums))
+        return 0
     total = 0.0
     print(f"{'configuration':<14}{'bench':<26}{'CPU min':>9}   by corner")
     for (configuration, bench), corners in sorted(sums.items()):

@@ -54,6 +54,15 @@ class Table(unittest.TestCase):
         self.assertEqual(sums[("tandem", "case1")], {"tt": 60.0, "ff_hot": 120.0})
         self.assertEqual(sums[("tandem", "fw_ratio")], {"tt": 12.0})
 
+    def test_markdown_sums_each_bench_and_all(self):
+        rows = [("ngspice", 60.0, "/p/build/signoff/tandem/spec/case1/tt"),
+                ("ngspice", 120.0, "/p/build/signoff/tandem/spec/case1/ff_hot"),
+                ("magic", 30.0, "/p/build/signoff/fw_core/drc")]
+        lines = cpu_monitor.markdown(cpu_monitor.table(rows)).splitlines()
+        self.assertEqual(lines[2], "| fw_core | drc |  |  |  |  | 0.5 | 0.5 |")
+        self.assertEqual(lines[3], "| tandem | case1 | 1.0 |  |  | 2.0 |  | 3.0 |")
+        self.assertTrue(lines[-1].endswith(" 3.5 |"))
+
     def test_garbled_or_empty_record_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "record")
