@@ -741,6 +741,46 @@ fix.
    of phase 4) and means redrawing the core. Until then the model takes the
    ratio in use from this bench.
 
+4.36 Model with block parameters
+   model/tandem_model.sv now takes every block figure as a parameter that
+   the block benches give at the corner (benches/model_blocks.py): the
+   switch and cascode resistances, dead times and gate charges of
+   power_switching, SW1's edge energies and LX2's charge of switch_edges,
+   the peak sensor's gain, offset and lag, the comparator and detector
+   delays, offsets and trips, the divider ratios at the committed codes,
+   the freewheel ratio in use (fw_ratio_use, with phase 4 of two and six
+   clocks), the integrator's preset and clamp and the blocks' supply
+   currents. fw_core and bias print no supply current, so their planned 60
+   and 20 uA stand in, and the body-diode drop of 0.7 V is not simulated.
+   The integrator has the design's gain, its Cp smoothing, the hold through
+   phases 1 to 3 and the clamp. Its proportional term through Rc (1.48 V/A)
+   is left out, because with it the logic scenario case2 at 1.6 V ran into
+   a 34.8 % peak step that the transistors do not show, and the cause was
+   not found.
+
+   At tt and 10/10 mA the model gives 88.37 % against 88.44 % of the
+   transistors (balanced, CI run of commit 1bb58a2) with the static sensor
+   ratio, and a loss of 5.54 mW: switches 1.64, DCR 0.27, body diodes 0.38,
+   edges 1.41 (SW1 0.14), gate drive 1.12, controller 0.46 and output-side
+   loads 0.19 mW. The plan's 1.5 mW for switching and dead time is so
+   missed by 0.3 mW, most of it LX2's 44.5 pF discharged by SW3 and SW4,
+   while the 7 mW in all holds. The model's boundary at tt is 28.75 mA with
+   the static ratio and 26.0 mA with the ratio in use, against 23 to
+   26.8 mA on transistors in earlier CI runs.
+
+   The model's efficiency curve (make model-curve, doc/model_curve.rst,
+   parameters at tt with the static ratio) shows two kinds of miss that
+   the transistors have not been run at. At 2/2 mA and 1.8 or 2.0 V the
+   efficiency falls to 30.6 and 23.6 %, because the pk blanking forces a
+   least energy into every cycle and the inductor current ratchets up to
+   about 130 mA with vc at zero. At a 2 mA boost load the buck output
+   starves from 24 mA (1.8 V) and 26 mA (2.0 V) of buck load, by 4 to 28 %.
+
+   model_loss runs switch_edges and the model at each corner and holds
+   SW1's edge loss at 10/10 mA to 250 uW (141 uW at tt, 146 uW at ff_hot).
+   The planted driver fault, SW1's last driver stage with a tenth of its
+   devices, raises it to 329 uW at tt and 279 uW at ff_hot.
+
 5 Findings of the review of the first circuit
 ---------------------------------------------
 

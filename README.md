@@ -119,6 +119,21 @@ glue's regression test, and the layout of fw_core. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
+## Model
+
+model/tandem_model.sv is a real-number model of the converter around the
+sequencer RTL. It advances the inductor current phase by phase and takes
+every block figure (switch resistances, dead times, gate charges, SW1's edge
+energies, sensor ratios and offsets, comparator and detector delays, divider
+ratios, the controller current) from the block benches at the corner that it
+is run at (benches/model_blocks.py). The `model` bench finds the load-balance
+boundary with the model, runs the transistors at the boundary and 2 mA either
+side, and prints the largest efficiency difference; the boundary bench starts
+its own search from the same estimate. `model_loss` holds SW1's edge loss in
+the model at every corner. `make model-curve` runs the model over buck loads
+of 2 to 40 mA at boost loads of 2, 10 and 20 mA and 1.6, 1.8 and 2.0 V, and
+writes the efficiency curve and its misses to doc/model_curve.rst.
+
 ## Run time
 
 ngspice's analysis time of each converter bench in the same CI run, at each corner, as each
