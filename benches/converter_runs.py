@@ -157,31 +157,88 @@ def trim(cycles, window_cycles):
 # ----------------------------------------------------------------------------
 # Load-balance boundary
 # ----------------------------------------------------------------------------
-SPACING_MA = 2.0             # loads either side of the boundary
-CENTRE_TOLERANCE_MA = 1.0    # a round whose boundary lies this near its middle is kept
+SPACING_MA = 2.0             # spacing of the runs, and the dip's distance
+ROUNDS = 3
 
 
-def next_centre(loads, shares, level=0.25):
-    """Middle load of the next round of three, or None once the round is centred.
+def missing_loads(loads, shares, level=0.25):
+    """Loads still to run before the boundary and its dip can be read, by rule.
 
-    The round is kept when the share of 2-2 cycles rises through level
-    within CENTRE_TOLERANCE_MA of its middle load. Otherwise the next round
-    is centred on the boundary that the shares give, or moved by two spacings
-    towards it when they never cross the level.
+    While the lightest load already holds the level of 2-2 cycles, or no
+    load reaches it, two loads are added beyond the end that the boundary
+    lies past. Once the shares rise through it, the dip needs a run 2 mA
+    either side of the run nearest the boundary.
     """
-    loads = np.asarray(loads, dtype=float)
-    shares = np.asarray(shares, dtype=float)
-    if len(loads) != 3 or len(shares) != 3:
-        raise measure.MeasureError("a boundary round holds three loads, each with a share")
-    middle = float(loads[1])
+    if len(loads) != len(shares) or not loads:
+        raise measure.MeasureError("each boundary run needs its share of 2-2 cycles")
+    order = np.argsort(loads)
+    loads = np.asarray(loads, dtype=float)[order]
+    shares = np.asarray(shares, dtype=float)[order]
+    if shares[0] >= level:
+        return [loads[0] - 2 * SPACING_MA, loads[0] - SPACING_MA]
     if np.all(shares < level):
-        return middle + 2 * SPACING_MA
-    if np.all(shares >= level):
-        return middle - 2 * SPACING_MA
+        return [loads[-1] + SPACING_MA, loads[-1] + 2 * SPACING_MA]
     found = measure.boundary_load(loads, shares, level)
-    if abs(found - middle) <= CENTRE_TOLERANCE_MA:
-        return None
-    return round(found, 1)
+    centre = loads[np.argmin(np.abs(loads - found))]
+    return [load for load in (centre - SPACING_MA, centre + SPACING_MA)
+            if not np.any(np.isclose(loads, load))]
+
+
+def dip_loads(loads, found):
+    """The run nearest the boundary and those 2 mA either side of it."""
+    loads = np.asarray(sorted(loads), dtype=float)
+    centre = loads[np.argmin(np.abs(loads - found))]
+    picked = []
+    for load in (centre - SPACING_MA, centre, centre + SPACING_MA):
+        match = loads[np.isclose(loads, load)]
+        if len(match) != 1:
+            raise measure.MeasureError(f"no boundary run at {load:g} mA for the dip")
+        picked.append(float(match[0]))
+    return picked
+
+
+def boundary_runs(loads, cycles, window_cycles, tag):
+    folders = run_all({f"{tag}_{load:g}ma": converter_parameters(round(load, 2), 10, cycles) for load in loads})
+    runs = {}
+    for load in loads:
+        _, _, _, edges, figures = window(folders[f"{tag}_{load:g}ma"], cycles - window_cycles, cycles)
+        figures["share_p22"] = figures["cycles_p22"] / (len(edges) - 1)
+        runs[load] = figures
+    return runs
+
+
+def boundary(estimate, cycles, window_cycles):
+    """Boundary load and efficiency dip from runs about the model's estimate.
+
+    The first round runs the estimate and 2 mA either side in parallel.
+    Further rounds run only the loads that missing_loads still asks for.
+    """
+    estimate = round(estimate, 2)
+    runs = boundary_runs([estimate - SPACING_MA, estimate, estimate + SPACING_MA], cycles, window_cycles, "round1")
+    for number in range(2, ROUNDS + 1):
+        wanted = missing_loads(list(runs), [figures["share_p22"] for figures in runs.values()])
+        if not wanted:
+            break
+        runs |= boundary_runs([round(load, 2) for load in wanted], cycles, window_cycles, f"round{number}")
+    if missing_loads(list(runs), [figures["share_p22"] for figures in runs.values()]):
+        raise measure.MeasureError(f"{ROUNDS} rounds of boundary runs did not place the boundary")
+
+    loads = sorted(runs)
+    found = measure.boundary_load(loads, [runs[load]["share_p22"] for load in loads])
+    below, at, above = dip_loads(loads, found)
+    figures = {
+        "buck_load_ma": found,
+        "model_boundary_ma": estimate,
+        "runs": len(runs),
+        "dip_centre_ma": at,
+        "efficiency_dip_pts": measure.efficiency_dip_pts(runs[below]["efficiency_pct"], runs[at]["efficiency_pct"],
+                                                         runs[above]["efficiency_pct"]),
+    }
+    figures |= {f"efficiency_{load:g}ma_pct": runs[load]["efficiency_pct"] for load in loads}
+    figures |= {f"share_p22_{load:g}ma": runs[load]["share_p22"] for load in loads}
+    figures["phase_faults"] = sum(run["phase_faults"] for run in runs.values())
+    figures["cosim_backups"] = sum(run["cosim_backups"] for run in runs.values())
+    return figures
 
 
 def model_boundary():
@@ -192,50 +249,6 @@ def model_boundary():
     _, vin = model_runs.corner()
     parameters = model_runs.corner_parameters(folder)
     return model_runs.boundary_estimate(parameters, vin, folder / "model")
-
-
-def boundary_round(centre, cycles, window_cycles, tag):
-    points = {"below": centre - SPACING_MA, "at": centre, "above": centre + SPACING_MA}
-    folders = run_all({f"{tag}_{name}": converter_parameters(round(load, 2), 10, cycles)
-                       for name, load in points.items()})
-    runs = {}
-    for name, load in points.items():
-        _, _, _, edges, figures = window(folders[f"{tag}_{name}"], cycles - window_cycles, cycles)
-        figures["share_p22"] = figures["cycles_p22"] / (len(edges) - 1)
-        runs[name] = (load, figures)
-    return runs
-
-
-def boundary(estimate, cycles, window_cycles):
-    """Boundary load and efficiency dip from rounds of three runs about the estimate.
-
-    The first round is centred on the model's boundary. A second round runs
-    only where the first one's shares of 2-2 cycles do not rise through the
-    boundary level near its middle; the dip is read from the last round.
-    """
-    rounds = [boundary_round(estimate, cycles, window_cycles, "round1")]
-    shares = [figures["share_p22"] for _, figures in rounds[0].values()]
-    loads = [load for load, _ in rounds[0].values()]
-    centre = next_centre(loads, shares)
-    if centre is not None:
-        rounds.append(boundary_round(centre, cycles, window_cycles, "round2"))
-
-    every = sorted((load, figures) for one in rounds for load, figures in one.values())
-    found = measure.boundary_load([load for load, _ in every], [figures["share_p22"] for _, figures in every])
-    last = rounds[-1]
-    efficiency = {name: figures["efficiency_pct"] for name, (_, figures) in last.items()}
-    figures = {
-        "buck_load_ma": found,
-        "model_boundary_ma": estimate,
-        "rounds": len(rounds),
-        "dip_centre_ma": last["at"][0],
-        "efficiency_dip_pts": measure.efficiency_dip_pts(efficiency["below"], efficiency["at"], efficiency["above"]),
-    }
-    figures |= {f"efficiency_{name}_pct": value for name, value in efficiency.items()}
-    figures |= {f"share_p22_{load:g}ma": run["share_p22"] for load, run in every}
-    figures["phase_faults"] = sum(run["phase_faults"] for _, run in every)
-    figures["cosim_backups"] = sum(run["cosim_backups"] for _, run in every)
-    return figures
 
 
 def main(argv=None):

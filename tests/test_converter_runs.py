@@ -33,25 +33,31 @@ class TrimCode(unittest.TestCase):
 
 
 class BoundaryRounds(unittest.TestCase):
-    def test_centred_round_is_kept(self):
-        # the share rises through 0.25 at 21.67 mA, within 1 mA of 22
-        self.assertIsNone(converter_runs.next_centre([20, 22, 24], [0.0, 0.3, 0.5]))
+    def test_centred_round_needs_nothing_more(self):
+        # the share rises through 0.25 at 21.67 mA, nearest the 22 mA run
+        self.assertEqual(converter_runs.missing_loads([20, 22, 24], [0.0, 0.3, 0.5]), [])
 
-    def test_off_centre_round_moves_to_the_crossing(self):
-        # above the middle: 22 + 2 * 0.25 / 0.3 = 23.67 mA
-        self.assertAlmostEqual(converter_runs.next_centre([20, 22, 24], [0.0, 0.0, 0.3]), 23.7)
-        # below the middle: 20 + 2 * 0.15 / 0.4 = 20.75 mA
-        self.assertAlmostEqual(converter_runs.next_centre([20, 22, 24], [0.1, 0.5, 0.6]), 20.8)
+    def test_dip_runs_about_the_run_nearest_the_boundary(self):
+        # above the middle: 22 + 2 * 0.25 / 0.3 = 23.67 mA, nearest 24, so 26 is missing
+        self.assertEqual(converter_runs.missing_loads([22, 20, 24], [0.0, 0.0, 0.3]), [26.0])
+        # below the middle: 20 + 2 * 0.15 / 0.4 = 20.75 mA, nearest 20, so 18 is missing
+        self.assertEqual(converter_runs.missing_loads([20, 22, 24], [0.1, 0.5, 0.6]), [18.0])
 
-    def test_no_crossing_moves_two_spacings_towards_it(self):
-        self.assertEqual(converter_runs.next_centre([20, 22, 24], [0.0, 0.1, 0.2]), 26.0)
-        self.assertEqual(converter_runs.next_centre([20, 22, 24], [0.3, 0.4, 0.5]), 18.0)
+    def test_no_crossing_extends_towards_the_boundary(self):
+        self.assertEqual(converter_runs.missing_loads([20, 22, 24], [0.0, 0.1, 0.2]), [26.0, 28.0])
+        self.assertEqual(converter_runs.missing_loads([24, 26, 28], [0.3, 0.35, 0.25]), [20.0, 22.0])
 
-    def test_garbled_round_fails(self):
+    def test_dip_loads(self):
+        self.assertEqual(converter_runs.dip_loads([20, 22, 24, 26, 28], 23.65), [22.0, 24.0, 26.0])
+        self.assertEqual(converter_runs.dip_loads([20, 22, 24, 26, 28], 22.9), [20.0, 22.0, 24.0])
         with self.assertRaises(measure.MeasureError):
-            converter_runs.next_centre([20, 22], [0.0, 0.5])
+            converter_runs.dip_loads([20, 22, 24], 24.2)
+
+    def test_garbled_runs_fail(self):
         with self.assertRaises(measure.MeasureError):
-            converter_runs.next_centre([24, 22, 20], [0.0, 0.3, 0.5])
+            converter_runs.missing_loads([20, 22], [0.0])
+        with self.assertRaises(measure.MeasureError):
+            converter_runs.missing_loads([], [])
 
 
 class Decks(unittest.TestCase):
