@@ -706,6 +706,13 @@ fix.
    time-out still reaches about -7 mA in phase 3 (a 20-cycle case2 run at
    tt, outside CI, cycle 19). The il_least rows hold the windows of the
    sign-off runs to -4 mA, the bound that the detector's step delay gives.
+   case2 at ff_hot misses it (-6.4 mA, a 100-cycle run at 1 ns before the
+   CI run). In cycle 99 a 2-2 drains to 0.3 mA before zl sets, a_ok hands
+   that current to phase 3, zh is armed a clock later and does not set in
+   the 16 ns before b_ok ends phase 3 at -5.8 mA, and phase 4 carries
+   -6.3 mA until zl's phase-4 arm rises three clocks in. The row stays in
+   the pending list, and the fix belongs in the detector's response on a
+   slow ramp.
 
 4.34 Block budgets as rows
    The plan's block budgets are project rows at every corner: dead times,
@@ -780,6 +787,18 @@ fix.
    SW1's edge loss at 10/10 mA to 250 uW (141 uW at tt, 146 uW at ff_hot).
    The planted driver fault, SW1's last driver stage with a tenth of its
    devices, raises it to 329 uW at tt and 279 uW at ff_hot.
+
+4.37 Bench failures met on the way
+   The first two-round boundary search ran 23.98 mA in both rounds, and
+   the boundary interpolation stopped on two equal loads. A round now runs
+   only the loads that the search still needs, and the dip is read about
+   the run nearest the boundary, so the search of the runs above (model
+   estimate 26.0 mA, shares of 0.30, 0.35 and 0.25 at 24, 26 and 28 mA,
+   then 0.05 and 0 at 20 and 22 mA) places the boundary at 23.6 mA with
+   five runs. The progress loop of the quick run first left each 'stop
+   when' in place, so every later timepoint stopped the run and the count
+   ran ahead of the cycles; each stop is now deleted before the next one
+   is set.
 
 5 Findings of the review of the first circuit
 ---------------------------------------------
