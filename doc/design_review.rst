@@ -91,11 +91,12 @@ The sequencer was run in Icarus against the first, ideal-block form of the
 model (``make model-sweep``): piecewise-linear inductor current, ideal
 comparators and switch resistances of 0.5 Ohm (SW1, SW5) and 0.4 Ohm (SW2,
 SW3, SW4). Each point runs 300 cycles and is judged over the last 100. The
-figures in this section come from the model, not from transistors. The model
-integrates at 1 mV/us of vc per mA of freewheel error and has no threshold
-hold; the transistor design has moved on to 2 mV/us per mA with the hold
-(sections 4.11 and 4.12), and the model is brought in line under
-model_agreement, which is still in the pending list.
+figures in this section come from that first form, not from transistors. It
+integrated at 1 mV/us of vc per mA of freewheel error and had no threshold
+hold. The transistor design has moved on to 2 mV/us per mA with the hold
+(sections 4.11 and 4.12), and the model now takes its parameters from the
+block benches (4.36), so `make model-sweep` no longer gives the table below,
+which stays as the record of the first form.
 
 Iref is fixed at 15 mA. With 5 mA the buck output starves at 20/2 mA (6 %
 low at 1.6 V, 12 % at 1.8 V and 32 % at 2.0 V) and at a 28 to 30 mA buck load
