@@ -245,10 +245,7 @@ def model_boundary():
     """The model's boundary load at this corner, from block simulations made here."""
     import model_runs
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    _, vin = model_runs.corner()
-    parameters = model_runs.corner_parameters(folder)
-    return model_runs.boundary_estimate(parameters, vin, folder / "model")
+    return model_runs.corner_boundary(Path(os.environ.get("SIGNOFF_DIR", ".")))[2]
 
 
 def main(argv=None):

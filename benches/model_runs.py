@@ -16,7 +16,6 @@ import argparse
 import concurrent.futures
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -38,7 +37,6 @@ FIGURES = ("buck_error_pct", "boost_error_pct", "efficiency_pct", "peak_step_pct
            "il_least_ma", "cycles_p21", "cycles_p22", "shoot_through", "loss_total_mw",
            "loss_switches_mw", "loss_dcr_mw", "loss_diode_mw", "loss_gate_mw", "loss_controller_mw",
            "loss_output_side_mw", "loss_edges_mw", "sw1_gate_uw", "sw1_edge_uw", "sw1_switching_uw")
-NUMBER = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
 
 class ModelError(Exception):
@@ -63,20 +61,10 @@ def build(folder):
 
 def parse_run(text):
     """Figures of one model run; every figure must be there and finite."""
-    figures = {}
-    for line in text.splitlines():
-        match = NUMBER.match(line.strip())
-        if match and match[1] in FIGURES:
-            try:
-                value = float(match[2])
-            except ValueError:
-                raise ModelError(f"{match[1]} is not a number: {match[2]!r}") from None
-            if not math.isfinite(value):
-                raise ModelError(f"{match[1]} is not finite")
-            figures[match[1]] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise ModelError("the model printed no " + ", ".join(missing))
+    try:
+        figures = model_blocks.parse_figures(text, FIGURES)
+    except model_blocks.BlockError as error:
+        raise ModelError(f"model run: {error}") from None
     if figures["shoot_through"] != 0:
         raise ModelError("the model saw two switches on one node")
     return figures
@@ -186,6 +174,13 @@ def corner_parameters(folder):
     return parameters
 
 
+def corner_boundary(folder):
+    """The corner's input, the model parameters from its block runs, and the model's boundary load."""
+    _, vin = corner()
+    parameters = corner_parameters(folder)
+    return vin, parameters, boundary_estimate(parameters, vin, Path(folder) / "model")
+
+
 def efficiency_error_pts(model, transistor):
     """Largest |model - transistor| efficiency over the loads of both."""
     if set(model) != set(transistor) or not model:
@@ -197,9 +192,7 @@ def model_bench(cycles, window, transistor_jobs=None):
     if not 0 < window < cycles:
         raise ModelError("the window must lie inside the run")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    _, vin = corner()
-    parameters = corner_parameters(folder)
-    boundary = boundary_estimate(parameters, vin, folder / "model")
+    vin, parameters, boundary = corner_boundary(folder)
     loads = {"below": round(boundary - 2.0, 2), "at": round(boundary, 2), "above": round(boundary + 2.0, 2)}
 
     # transistor runs and the model at the same loads, side by side
